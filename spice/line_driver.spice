@@ -1,0 +1,18 @@
+* ============================================================================
+* line_driver.spice  bias-line driver macro
+* ============================================================================
+.subckt line_driver VDD VSS VREF OUT PD CLK RDY
+
+* analog core, both loops closed
+xcore  VDD VSS VREF OUT OUT NLOAD NLOAD EN_BIAS EN_MAIN EN_NIC  ald_core
+
+* always-on cells and sequencer
+xpower VDD VSS PD CLK SEQ_VDD SEQ_CLK SEQ_RSTN SEQ_BIAS SEQ_MAIN SEQ_NIC
++      SEQ_RDY EN_BIAS EN_MAIN EN_NIC RDY  seq_power
+xseq   SEQ_VDD VSS SEQ_CLK SEQ_RSTN SEQ_BIAS SEQ_MAIN SEQ_NIC SEQ_RDY  seq
+
+* estimated wire loads of the enables
+cw_en_bias EN_BIAS VSS 20f
+cw_en_main EN_MAIN VSS 30f
+cw_en_nic  EN_NIC  VSS 30f
+.ends line_driver

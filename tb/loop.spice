@@ -1,0 +1,39 @@
+* loop: main-loop gain into the line, converter active and held clipped
+* ============================================================================
+* loop.spice  main-loop crossover and phase margin
+* ============================================================================
+.include ../spice/ald_core.spice
+.include line.spice
+
+* supplies and reference
+vdd  vdd  0 {vdd}
+vref vref_source 0 0.6
+rref vref_source vref 1k
+ven  en   0 {vdd}
+
+* loop broken at FB, line attached
+xdut vdd 0 vref out tian_x nout nload en en en ald_core
+vtian out tian_x dc 0 ac 0
+itian 0 tian_x dc 0 ac 0
+xline out far line
+
+* NOUT joined to NLOAD, or NLOAD held at the clip level
+rjoin  nout  nload 1m
+rclip  nload clip  1e12
+vclip  clip  0 0.3
+
+.control
+.include measure/loop_gain.ctl
+let ugb_hz = tian_ugb
+let pm_deg = tian_pm
+print ugb_hz pm_deg
+
+* converter clipped: NLOAD held, so C_N loads OUT to a fixed node
+alter rjoin = 1e12
+alter rclip = 1m
+.include measure/loop_gain.ctl
+let ugb_clipped_hz = tian_ugb
+let pm_clipped_deg = tian_pm
+print ugb_clipped_hz pm_clipped_deg
+.endc
+.end

@@ -1,0 +1,33 @@
+* nic_ac: converter admittance against a driven output
+* ============================================================================
+* nic_ac.spice  cancelled capacitance and net load
+* ============================================================================
+.include line.spice
+
+* supplies and reference
+vdd  vdd  0 {vdd}
+vref vref 0 0.6
+ven  en   0 {vdd}
+
+* blocks of ald_core, main amplifier off so that the test source owns OUT
+xbias vdd 0 en ib_main ib_nic bias_core
+xmain vdd 0 vref drive drive ib_main 0 main_amp
+xnic  vdd 0 nic_out nload nload ib_nic en en nic_core
+
+* test source, with the converter and the line each sensed
+vtest drive 0 dc 0.6 ac 1
+vnic  drive nic_out 0
+vline drive line_in 0
+xline line_in far line
+
+.control
+ac dec 40 100k 100meg
+let admittance_nic = i(vnic)
+let admittance_line = i(vline)
+let admittance_at = 5meg
+.include measure/admittance.ctl
+let c_cancel_pf = admittance_cancel*1e12
+let c_net_pf = admittance_net_lowest*1e12
+print c_cancel_pf c_net_pf
+.endc
+.end

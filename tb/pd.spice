@@ -1,0 +1,35 @@
+* pd: power-down current, clock running, reference and line held
+* ============================================================================
+* pd.spice  current delivered into the macro in power-down
+* ============================================================================
+.include ../spice/ald_core.spice
+.include ../spice/line_driver.spice
+.include line.spice
+
+* supply, reference and line holder
+vdd   vdd  0 {vdd}
+vref  vref_source 0 0.6
+rref  vref_source vref 1k
+vline far  0 0.6
+
+* clock running, power-down held
+vclk clk_source 0 pulse(0 {vdd} 25n 1n 1n 49n 100n)
+rclk clk_source clk 50
+vpd  pd_source 0 {vdd}
+rpd  pd_source pd 50
+
+xdut vdd 0 vref out pd clk rdy line_driver
+xline out far line
+
+.control
+tran 1n 2u
+
+* ten whole clock periods
+set delivered_sources = ( vdd vref vline vclk vpd )
+let delivered_from = 1u
+let delivered_to = 2u
+.include measure/delivered.ctl
+let ipd_ua = delivered_sum*1e6
+print ipd_ua
+.endc
+.end

@@ -1,0 +1,41 @@
+* settle: 0.4 V to 0.6 V reference step, far end of the line
+* ============================================================================
+* settle.spice  rising step, then the falling step as a listed case
+* ============================================================================
+.include ../spice/ald_core.spice
+.include line.spice
+
+* supplies
+vdd vdd 0 {vdd}
+ven en  0 {vdd}
+
+* reference through 1 kohm, 5 ns edges
+vref vref_source 0 pwl(0 0.4 100n 0.4 105n 0.6 1.1u 0.6 1.105u 0.4)
+rref vref_source vref 1k
+
+* both loops closed
+xdut vdd 0 vref out out nload nload en en en ald_core
+xline out far line
+
+.control
+tran 0.5n 2u
+
+* rising step
+let settle_sig = v(far)
+let settle_target = 0.6
+let settle_tol = 2m
+let settle_t0 = 100n
+let settle_t1 = 1.1u
+.include measure/settle.ctl
+let settle_ns = settle_time*1e9
+print settle_ns
+
+* falling step, which clips the converter
+let settle_target = 0.4
+let settle_t0 = 1.1u
+let settle_t1 = 2u
+.include measure/settle.ctl
+let fall_settle_ns = settle_time*1e9
+print fall_settle_ns
+.endc
+.end
