@@ -5,4 +5,87 @@ Bias-line driver: design failures
 1. Failures met and mended
 ==========================
 
-Each failure met during design is listed below with its cause and its fix.
+Each failure met during the first cut is listed below with its cause and its
+fix. All were found on the schematic in ngspice, at the corner named.
+
+1.1 Converter core
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - nic_amp input pair in triode at tt, 17 mV of input offset.
+     - An LVT PMOS pair needs only about 0.2 V of source-gate voltage at
+       ff_hot with its inputs near 0.15 V, so no NMOS mirror fits below it.
+     - Standard-threshold pfet_01v8 pair on its own well over an nfet_01v8
+       mirror. The tail now sits at 0.94 V to 1.28 V.
+   * - Cancelled capacitance 9.08 pF at tt with C_N at 3.3 pF.
+     - The 2 pF attenuator bypass and the pair's input capacitance form a
+       divider, so the signal gain at 5 MHz was 3.79 instead of 4.
+     - C_N made of two 29.5 um units (3.53 pF), which gives 9.80 pF.
+   * - Converter closed-loop bandwidth 37 MHz at tt.
+     - Miller capacitor of 0.215 pF.
+     - A 6 um by 6 um Miller capacitor (81 fF) gives 54 MHz.
+   * - OUT jumped by 74 mV when EN_NIC rose.
+     - The 600 uA output source turned on with the tail, before the first
+       stage could raise the output stage's gate, so its current flowed
+       through the tie and C_N into OUT.
+     - 50 kohm and 1 pF on the output source's gate delay it behind the first
+       stage. The step is now under 22 mV at every corner.
+   * - A slowly released tie drove OUT between 0.15 V and 0.84 V at ff_hot.
+     - While the tie is half on and the amplifier is live, the path NLOAD,
+       tie, OUT, attenuator is positive feedback stronger than the ratio's
+       0.25.
+     - The tie and the tap-joining switch open together on the fast enable
+       complement.
+   * - Soft clamp of 0.5 um had almost no effect on the clipped first stage.
+     - Too weak against the first stage's output current.
+     - A 3 um clamp holds the first stage within 0.83 V (tt) to 0.89 V
+       (ss_cold) of its tail.
+
+1.2 Sequencer and always-on cells
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Yosys reported the sequencer outputs as undriven.
+     - The kit cells were black boxes without port directions.
+     - The Liberty file is read first with read_liberty -lib.
+   * - The reset test failed on every sample.
+     - Icarus returns 1 from $isunknown on a concatenation even when every
+       bit is known.
+     - The testbench tests the XOR reduction of a named vector.
+   * - The reset test missed a state flop without reset.
+     - Clock edges before rst_n cleared the unknown value through the default
+       arm.
+     - rst_n is asserted before the first clock edge.
+   * - The corner timing script would not run.
+     - sta::worst_slack_corner does not exist in this OpenROAD.
+     - sta::worst_slack -max or -min with -corner.
+   * - The flow stopped at global placement (DPL-0039).
+     - set_placement_padding -masters takes cell names.
+     - The padding names conb_1 directly.
+
+1.3 Real-number model
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The model woke 0.3 us early.
+     - Its testbench set PD high by a variable initialiser, which raises no
+       event, so the sequencer was never reset.
+     - PD is driven high at the start of the testbench.

@@ -28,7 +28,12 @@ let settle_t0 = 100n
 let settle_t1 = 1.1u
 .include measure/settle.ctl
 let settle_ns = settle_time*1e9
-print settle_ns
+
+* slew rate through the middle of the rising step
+meas tran slew_start when v(far)=0.45 rise=1
+meas tran slew_end when v(far)=0.55 rise=1
+let slew_v_per_us = 0.1/(slew_end - slew_start)/1e6
+print settle_ns slew_v_per_us
 
 * falling step, which clips the converter
 let settle_target = 0.4

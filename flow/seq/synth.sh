@@ -44,6 +44,7 @@ yosys -q -l "$out/synth.log" -s "$out/synth.ys"
 # ----------------------------------------------------------------------------
 python3 "$root/flow/seq/seq_spice.py" "$out/seq.json" "$cells" "$out/seq.spice"
 
-grep -E 'cells|Chip area' "$out/seq_stat.txt" | head -n 2
+grep -E 'Chip area' "$out/seq_stat.txt"
+echo "cells = $(grep -c '^X' "$out/seq.spice")"
 echo "wrote $out/seq.v"
 echo "wrote $out/seq.spice"

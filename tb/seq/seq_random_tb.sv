@@ -66,7 +66,7 @@ module seq_random_tb;
     // reset between edges clears at once
     #(PERIOD / 3);
     rst_n = 1'b0;
-    #1;
+    #5;
     checks++;
     if (outputs != 4'b0000) fail("asynchronous clear");
 

@@ -47,7 +47,7 @@ module seq_reset_tb;
   initial begin
     #(PERIOD / 10);
     rst_n = 1'b0;
-    #0.5;
+    #5;
     reset_done = 1'b1;
 
     #(3 * PERIOD);

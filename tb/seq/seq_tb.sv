@@ -49,12 +49,13 @@ module seq_tb;
   // Stimulus steps
   // ---------------------------------------------------------------------------
   // Assert rst_n at the given offset after a rising edge. The outputs must clear
-  // within a nanosecond, without a clock edge.
+  // within 5 ns, without a clock edge, which leaves room for the two flop
+  // delays of a gate-level netlist.
   task automatic assert_reset(input realtime offset);
     @(posedge clk);
     #(offset);
     rst_n = 1'b0;
-    #1;
+    #5;
     check(4'b0000, "asynchronous clear");
   endtask
 

@@ -1,0 +1,77 @@
+// ============================================================================
+// line_driver_model.sv  real-number model of wake-up and settling
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module line_driver_model #(
+    parameter real UGB_HZ        = 9.0e6,   // main-loop crossover, converter on
+    parameter real PM_DEG        = 65.0,    // main-loop phase margin
+    parameter real SLEW_V_PER_US = 20.0,    // output slew rate into the line
+    parameter real BIAS_NS       = 150.0,   // en_bias to bias current settled
+    parameter real STEP_NS       = 0.1      // integration step
+) (
+    input  logic pd,
+    input  logic clk,
+    input  real  vref,
+    output real  out,
+    output logic rdy
+);
+
+  // ---------------------------------------------------------------------------
+  // Sequencer, as synthesised
+  // ---------------------------------------------------------------------------
+  logic en_bias, en_main, en_nic;
+
+  seq sequencer (
+      .clk    (clk & !pd & !rdy),
+      .rst_n  (!pd),
+      .en_bias(en_bias),
+      .en_main(en_main),
+      .en_nic (en_nic),
+      .rdy    (rdy)
+  );
+
+  // ---------------------------------------------------------------------------
+  // Closed main loop as a second-order system
+  // ---------------------------------------------------------------------------
+  // A loop gain K / (s (1 + s/p)) with crossover wc and margin PM has
+  // p = wc tan(PM) and K = wc sqrt(1 + (wc/p)^2), so the closed loop has
+  // wn = sqrt(K p) and zeta = p / (2 wn).
+  localparam real PI    = 3.14159265358979;
+  localparam real WC    = 2.0 * PI * UGB_HZ;
+  localparam real POLE  = WC * $tan(PM_DEG * PI / 180.0);
+  localparam real GAIN  = WC * $sqrt(1.0 + (WC / POLE) ** 2);
+  localparam real WN    = $sqrt(GAIN * POLE);
+  localparam real ZETA  = POLE / (2.0 * WN);
+  localparam real SLEW  = SLEW_V_PER_US * 1.0e6;
+  localparam real DT    = STEP_NS * 1.0e-9;
+
+  real rate;
+  real accel;
+  real bias_since;
+
+  initial begin
+    out        = 0.0;
+    rate       = 0.0;
+    bias_since = -1.0;
+  end
+
+  // bias settles a fixed time after its enable
+  always @(en_bias) bias_since = en_bias ? $realtime : -1.0;
+
+  // Semi-implicit Euler. The rate is clipped to the slew rate, and the
+  // output holds while the amplifier is off (its output is high-impedance).
+  always #(STEP_NS) begin
+    if (en_main && bias_since >= 0.0 && $realtime - bias_since >= BIAS_NS) begin
+      accel = WN * WN * (vref - out) - 2.0 * ZETA * WN * rate;
+      rate  = rate + accel * DT;
+      if (rate > SLEW) rate = SLEW;
+      if (rate < -SLEW) rate = -SLEW;
+      out = out + rate * DT;
+    end else begin
+      rate = 0.0;
+    end
+  end
+
+endmodule

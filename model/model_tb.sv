@@ -1,0 +1,76 @@
+// ============================================================================
+// model_tb.sv  step and wake runs of the real-number model
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module model_tb;
+
+  parameter real UGB_HZ        = 9.0e6;
+  parameter real PM_DEG        = 65.0;
+  parameter real SLEW_V_PER_US = 20.0;
+  parameter real BIAS_NS       = 150.0;
+
+  logic pd;
+  logic clk = 1'b0;
+  real  vref = 0.4;
+  real  out;
+  logic rdy;
+
+  line_driver_model #(
+      .UGB_HZ       (UGB_HZ),
+      .PM_DEG       (PM_DEG),
+      .SLEW_V_PER_US(SLEW_V_PER_US),
+      .BIAS_NS      (BIAS_NS)
+  ) model (
+      .pd  (pd),
+      .clk (clk),
+      .vref(vref),
+      .out (out),
+      .rdy (rdy)
+  );
+
+  always #50 clk = !clk;
+
+  // ---------------------------------------------------------------------------
+  // Settling
+  // ---------------------------------------------------------------------------
+  real step_at;
+  real last_out_of_band;
+  real target;
+  real tolerance;
+  logic watching = 1'b0;
+
+  always #(0.1) begin
+    if (watching && ((out - target > tolerance) || (target - out > tolerance)))
+      last_out_of_band = $realtime;
+  end
+
+  initial begin
+    // wake from power-down with the reference at 0.6 V
+    pd        = 1'b1;
+    vref      = 0.6;
+    target    = 0.6;
+    tolerance = 0.006;
+    last_out_of_band = 200.0;
+    #200 pd = 1'b0;
+    watching = 1'b1;
+    #2800;
+    $display("model_wake_us = %.6f", (last_out_of_band - 200.0) / 1000.0);
+
+    // 0.4 V to 0.6 V step once awake and settled at 0.4 V
+    watching = 1'b0;
+    vref = 0.4;
+    #2000;
+    target    = 0.6;
+    tolerance = 0.002;
+    step_at   = $realtime;
+    last_out_of_band = step_at;
+    vref = 0.6;
+    watching = 1'b1;
+    #1000;
+    $display("model_settle_ns = %.3f", last_out_of_band - step_at);
+    $finish;
+  end
+
+endmodule
