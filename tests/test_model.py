@@ -1,0 +1,74 @@
+# ============================================================================
+# test_model.py  known-answer tests of the real-number model
+# ============================================================================
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "line_driver_model.sv", ROOT / "rtl" / "seq.sv"]
+
+
+def run_model(tmp_path, **parameters):
+    build = tmp_path / "model.vvp"
+    options = [f"-Pmodel_tb.{key}={value}" for key, value in parameters.items()]
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), *options, *map(str, SOURCES)], check=True)
+    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, check=True, timeout=120)
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+
+
+def second_order_settle_ns(ugb_hz, pm_deg, band=0.01):
+    """1% settling of the closed two-pole loop's step response, from its closed form."""
+    crossover = 2 * math.pi * ugb_hz
+    pole = crossover * math.tan(math.radians(pm_deg))
+    gain = crossover * math.sqrt(1 + (crossover / pole) ** 2)
+    natural = math.sqrt(gain * pole)
+    zeta = pole / (2 * natural)
+    last = 0.0
+    for step in range(1, 200000):
+        t = step * 1e-11
+        if zeta < 1:
+            damped = natural * math.sqrt(1 - zeta ** 2)
+            phase = math.acos(zeta)
+            response = 1 - math.exp(-zeta * natural * t) / math.sqrt(1 - zeta ** 2) * math.sin(damped * t + phase)
+        else:
+            roots = [-natural * (zeta - s * math.sqrt(zeta ** 2 - 1)) for s in (1, -1)]
+            response = 1 + (roots[1] * math.exp(roots[0] * t) - roots[0] * math.exp(roots[1] * t)) / (roots[0] - roots[1])
+        if abs(response - 1) > band:
+            last = t
+    return last * 1e9
+
+
+@pytest.mark.parametrize("ugb_hz, pm_deg", [(9e6, 65.0), (4.5e6, 65.0), (9e6, 45.0)])
+def test_model_settles_as_second_order(tmp_path, ugb_hz, pm_deg):
+    figures = run_model(tmp_path, UGB_HZ=ugb_hz, PM_DEG=pm_deg, SLEW_V_PER_US=1000.0)
+    expected = second_order_settle_ns(ugb_hz, pm_deg)
+    assert figures["model_settle_ns"] == pytest.approx(expected, rel=0.02, abs=0.5)
+
+
+def test_model_slew_limits_the_step(tmp_path):
+    fast = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0)["model_settle_ns"]
+    slow = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1.0)["model_settle_ns"]
+    assert slow > 200 > fast
+
+
+def test_model_wake_follows_sequencer(tmp_path):
+    # PD falls at 200 ns; two synchroniser edges, one cycle to BIAS and four
+    # in BIAS put en_main 500 ns to 600 ns after it, and the bias delay adds on.
+    quick = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0, BIAS_NS=100.0)["model_wake_us"]
+    assert 0.5 < quick < 0.75
+
+
+def test_fit_fails_without_transistor_figures(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(empty), "SIGNOFF_NETLIST": str(empty)}
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py")], env=environment,
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0
+    assert "settle_error_pct" not in done.stdout
