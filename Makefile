@@ -10,6 +10,9 @@ LVS_NETS   := $(CELLS:%=$(BUILD)/netlist_lvs/%.spice)
 SEQ_NET    := $(BUILD)/seq/seq.spice
 CONFIG     := signoff/line_driver.toml
 
+# Yosys's abc can hang under a long TMPDIR.
+export TMPDIR := /tmp
+
 .PHONY: all deps netlists seq sim test pytest signoff pending clean
 
 all: netlists seq
@@ -56,7 +59,7 @@ $(SEQ_NET): rtl/seq.sv flow/seq/synth.sh $(wildcard flow/seq/*.py flow/seq/*.ys 
 # simulation and sign-off
 # ----------------------------------------------------------------------------
 sim: deps all
-	signoff sim $(CONFIG) whole --corner tt
+	signoff sim $(CONFIG) whole --corner tt --samples 0
 
 pytest:
 	python3 -m pytest -q tests

@@ -8,7 +8,47 @@ Bias-line driver: design failures
 Each failure met during the first cut is listed below with its cause and its
 fix. All were found on the schematic in ngspice, at the corner named.
 
-1.1 Converter core
+1.1 Bias core and main amplifier
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The bias mirror had no headroom at 1.62 V.
+     - A pfet_01v8 at L = 2 um needs 1.15 V to 1.26 V of source-gate voltage
+       at 1 uA.
+     - The bias mirror is pfet_01v8_lvt.
+   * - The main amplifier's output PMOS would leak about 0.24 uA in
+       power-down at ff_hot.
+     - LVT PMOS leaks about 5 nA/um at ff, 1.98 V and 125 C, even with its
+       gate at VDD.
+     - The tail and output PMOS sit on a rail cut by a standard-threshold
+       switch. The IBIAS diode sits behind an always-on copy of that switch
+       at 1/14 size, so that both see the same drop.
+   * - PMOS switches and inverters leaked about 0.18 uA/um at ff_hot.
+     - pfet_01v8 at L = 0.15 um.
+     - Every PMOS switch and inverter uses L = 0.35 um.
+   * - Systematic offset of 3.8 mV at ff_hot.
+     - The L = 1 um pair gave a loop gain of only 54 dB, and the mirror's
+       output sat 35 mV above its diode.
+     - The pair was lengthened to L = 2 um and the second-stage device was
+       widened so that the two mirror nodes match, which gives about 0.3 mV.
+   * - The input pair ran in triode at a 0.4 V input at ff_hot, with 3 mV to
+       10 mV of offset.
+     - A standard-threshold NMOS mirror put the pair's drains above the
+       input plus the PMOS threshold.
+     - LVT NMOS mirror and second-stage device. Their leakage (0.08 nA/um)
+       leaves power-down unaffected.
+   * - Offset sigma of 2.14 mV (32/2 pair), then 1.73 mV (64/2 pair).
+     - Pair and mirror area too small for the 1.5 mV budget.
+     - A 96/2 pair over an LVT 16/4 mirror, with the Miller capacitor raised
+       to hold the crossover, gives 1.42 mV over 300 samples.
+
+1.2 Converter core
 ------------------
 
 .. list-table::
@@ -47,7 +87,7 @@ fix. All were found on the schematic in ngspice, at the corner named.
      - A 3 um clamp holds the first stage within 0.83 V (tt) to 0.89 V
        (ss_cold) of its tail.
 
-1.2 Sequencer and always-on cells
+1.3 Sequencer and always-on cells
 ---------------------------------
 
 .. list-table::
@@ -75,7 +115,7 @@ fix. All were found on the schematic in ngspice, at the corner named.
      - set_placement_padding -masters takes cell names.
      - The padding names conb_1 directly.
 
-1.3 Real-number model
+1.4 Real-number model
 ---------------------
 
 .. list-table::

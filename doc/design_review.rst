@@ -104,3 +104,33 @@ and the run that covers it.
      - Each source's current is averaged over whole clock periods and only
        the delivered averages are added.
      - pd bench (row ipd); tests/test_measures.py, a known supply-to-line leak
+
+2. Changes after the review
+===========================
+
+The first cut changed the plan in the places listed below. No independent
+review of these changes has been held yet. Each is covered by the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The converter amplifier's input pair is standard-threshold
+       pfet_01v8, not LVT.
+     - With its inputs near OUT / 4 (0.1 V to 0.15 V), an LVT pair needs
+       only about 0.2 V of source-gate voltage at ff_hot, which leaves no
+       room for an NMOS mirror below it. The standard pair keeps its tail at
+       0.94 V to 1.28 V and at least 0.34 V of headroom at ss_cold.
+     - rows cancel, net_load and nic_pm at every corner
+   * - C_N is 3.53 pF (two 29.5 um units), not 3.3 pF.
+     - The attenuator bypass and the pair's input capacitance divide the
+       sensed signal, so the gain at 5 MHz is below 1 + k. The larger C_N
+       restores about 9.8 pF of cancellation at typical.
+     - rows cancel and cancel_mismatch
+   * - The main amplifier's tail and output PMOS run from a rail cut by a
+       standard-threshold switch.
+     - LVT output devices leak about 5 nA/um at ff_hot.
+     - row ipd
