@@ -13,7 +13,7 @@ CONFIG     := signoff/line_driver.toml
 # Yosys's abc can hang under a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists seq sim test pytest signoff pending clean
+.PHONY: all deps netlists seq sim crossings test pytest signoff pending clean
 
 all: netlists seq
 
@@ -60,6 +60,16 @@ $(SEQ_NET): rtl/seq.sv flow/seq/synth.sh $(wildcard flow/seq/*.py flow/seq/*.ys 
 # ----------------------------------------------------------------------------
 sim: deps all
 	signoff sim $(CONFIG) whole --corner tt --samples 0
+
+# Crossings of the specification's ranges that CI does not run. The corner
+# list is joined with the benches and cells of the sign-off configuration.
+CROSSINGS  := ff_cold,ff_hot_low,ss_low_cold,ss_low_hot
+CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole
+
+crossings: deps all
+	@mkdir -p $(BUILD)/cross
+	{ cat tb/crossings.corners.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/cross/crossings.toml
+	for bench in $(CROSS_RUNS); do signoff sim $(BUILD)/cross/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; done
 
 pytest:
 	python3 -m pytest -q tests

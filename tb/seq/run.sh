@@ -49,7 +49,7 @@ fi
 # ----------------------------------------------------------------------------
 for bench in seq_tb seq_reset_tb; do
   log=$out/icarus_$bench.log
-  iverilog -g2012 -o "$out/$bench.vvp" "$rtl" "$benches/$bench.sv" > "$log" 2>&1 \
+  iverilog -g2012 -I "$benches" -o "$out/$bench.vvp" "$rtl" "$benches/$bench.sv" > "$log" 2>&1 \
     || tool_error "iverilog could not build $bench" "$log"
   vvp -n "$out/$bench.vvp" >> "$log" 2>&1 || tool_error "vvp could not run $bench" "$log"
   count_failures "icarus $bench" "$log"
@@ -62,7 +62,7 @@ verilate() {
   local bench=$1 log=$2
   verilator --binary --timing -j 2 -Wno-fatal -Wno-ZERODLY \
     --x-assign unique --x-initial unique \
-    --top-module "$bench" -Mdir "$out/obj_$bench" -o "$bench" \
+    -I"$benches" --top-module "$bench" -Mdir "$out/obj_$bench" -o "$bench" \
     "$rtl" "$benches/$bench.sv" > "$log" 2>&1 \
     || tool_error "verilator could not build $bench" "$log"
 }

@@ -21,13 +21,7 @@ module seq_random_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  function automatic logic [3:0] expected(input int edges);
-    if (edges < 3)  return 4'b0000;
-    if (edges < 7)  return 4'b0001;
-    if (edges < 11) return 4'b0011;
-    if (edges < 15) return 4'b0111;
-    return 4'b1111;
-  endfunction
+  `include "seq_expected.svh"
 
   function automatic logic legal(input logic [3:0] code);
     return code inside {4'b0000, 4'b0001, 4'b0011, 4'b0111, 4'b1111};

@@ -78,6 +78,27 @@ The step on OUT when the converter starts is larger than the 6 mV band, so the
 wake time ends when the output has settled again after EN_NIC, about 1.23 us
 after PD falls at tt.
 
+The crossings of the specification's ranges that CI does not run were run
+once with `make crossings`, which uses the same benches on the schematic. They
+are ff at 1.98 V and -40 C (ff_cold), ff at 1.62 V and 125 C (ff_hot_low), and
+ss transistors with low resistors and capacitors at 1.62 V, cold and hot
+(ss_low_cold, ss_low_hot). The ff crossings use low resistors and capacitors.
+No row was missed there, as the following table shows.
+
+| Figure | ff_cold | ff_hot_low | ss_low_cold | ss_low_hot |
+|---|---|---|---|---|
+| Unity-gain bandwidth (MHz) | 11.7 | 10.9 | 11.3 | 11.9 |
+| Main-loop phase margin (deg) | 64.3 | 60.5 | 64.1 | 60.2 |
+| Phase margin, converter clipped (deg) | 51.4 | 48.7 | 50.9 | 47.5 |
+| Converter loop phase margin (deg) | 74.5 | 80.0 | 70.0 | 75.3 |
+| Cancelled capacitance (pF) | 8.58 | 8.33 | 8.68 | 8.59 |
+| Lowest net load (pF) | 6.42 | 6.93 | 6.37 | 6.30 |
+| 1% settling, rising step (ns) | 75.3 | 75.5 | 78.3 | 70.4 |
+| Bias start-up (ns) | 67.7 | 83.2 | 89.6 | 84.7 |
+| Wake (us) | 1.22 | 1.15 | 1.21 | 1.14 |
+| Far-end error after wake (mV) | 0.080 | 0.35 | 0.025 | 0.20 |
+| Supply current (mA) | 0.89 | 1.26 | 0.86 | 1.38 |
+
 ## 3. Use
 
 The project needs these tools on PATH: ngspice, xschem, Yosys, Icarus Verilog,
@@ -94,6 +115,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | builds everything, runs the project's own tests, runs `signoff run signoff/line_driver.toml`, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
+`make crossings` runs the benches at the corner crossings above, outside CI.
 
 ## 4. Sign-off
 
@@ -108,7 +130,18 @@ The converter core is not drawn yet, so no row has been run with it
 extracted, although the specification holds the binding rows there. That
 item and the planted layout fault stand in the list.
 
-## 5. Bench CPU time
+## 5. Limitations of this revision
+
+The first cut has the limitations listed below.
+
+- The binding rows are judged on the schematic. The converter core is not drawn, so nothing has been simulated extracted.
+- The power-down bench was not run at the crossings, and no crossing was run with mismatch.
+- The bias currents follow the process, from 31% below typical at ss_cold to 58% above at ff_hot, so the supply current reaches 1.41 mA at ff_hot.
+- The sequencer's rail-up reset releases at about 1.3 V on the switched rail, shortly before the rail reaches 90% of VDD. The two-flop synchroniser then holds the state for two more clock edges.
+- The OpenROAD flow synthesises the sequencer itself, so the routed netlist is not the one simulated at transistor level, and both timing corners read the flow's one nominal parasitic file.
+- PD must be high while VDD ramps, because the macro has no power-on reset.
+
+## 6. Bench CPU time
 
 Each bench was run once at ss_cold with `signoff sim`, outside CI, on the
 8-core development machine. The times are CPU seconds (user plus system) of
@@ -125,7 +158,7 @@ one run with no mismatch samples. seq_bench and seq_flow have no corner.
 
 The whole sign-off run took 179 s of wall time on 8 cores.
 
-## 6. Folders
+## 7. Folders
 
 | Folder | Contents |
 |---|---|
