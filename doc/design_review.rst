@@ -5,9 +5,10 @@ Bias-line driver: design review table
 1. Findings
 ===========
 
-The architecture was reviewed before design work by reviewers who had no part
-in it and who worked concrete cases through it at the worst corner. A second
-reading of the plan and the specification added cases 9 and 10. Each finding
+Before design work the architecture was read by reviewers who had no part in
+it, who worked concrete cases through it by hand calculation at the worst
+corner. No simulation was run in that reading. A second reading of the plan
+and the specification, also without simulation, added cases 9 and 10. Each finding
 below gives its failing case, its severity, the fix or the reason for none,
 and the run that covers it.
 
