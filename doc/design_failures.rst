@@ -114,6 +114,11 @@ fix. All were found on the schematic in ngspice, at the corner named.
    * - The flow stopped at global placement (DPL-0039).
      - set_placement_padding -masters takes cell names.
      - The padding names conb_1 directly.
+   * - The SPICE writer's check that every sequencer port reaches a cell
+       could never fail.
+     - It searched the .subckt line too, which names every port.
+     - It searches the instance lines only. A netlist with the rdy flop
+       removed now stops the writer.
 
 1.4 Real-number model
 ---------------------
