@@ -6,7 +6,10 @@ Bias-line driver: design failures
 ==========================
 
 Each failure met during the first cut is listed below with its cause and its
-fix. All were found on the schematic in ngspice, at the corner named.
+fix. The analog failures were found in block simulations of the schematic in
+ngspice, made during design at the corner named and not kept as benches. The
+figures after each fix are from the same runs. The logic failures were found
+in the sequencer's own benches and flow, and the model's in its testbench.
 
 1.1 Bias core and main amplifier
 --------------------------------

@@ -110,7 +110,10 @@ and the run that covers it.
 ===========================
 
 The first cut changed the plan in the places listed below. No independent
-review of these changes has been held yet. Each is covered by the rows named.
+review of these changes has been held yet. The figures in the reasons come
+from block simulations of the schematic made during design, which were not
+kept as benches. Each change is covered by the rows named, which the sign-off
+run measures on the schematic.
 
 .. list-table::
    :header-rows: 1

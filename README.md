@@ -136,8 +136,8 @@ The first cut has the limitations listed below.
 
 - The binding rows are judged on the schematic. The converter core is not drawn, so nothing has been simulated extracted.
 - The power-down bench was not run at the crossings, and no crossing was run with mismatch.
-- The bias currents follow the process, from 31% below typical at ss_cold to 58% above at ff_hot, so the supply current reaches 1.41 mA at ff_hot.
-- The sequencer's rail-up reset releases at about 1.3 V on the switched rail, shortly before the rail reaches 90% of VDD. The two-flop synchroniser then holds the state for two more clock edges.
+- The bias currents follow the process. The bias_start bench of the sign-off run (schematic) gives IB_MAIN from 6.93 uA at ss_cold to 16.1 uA at ff_hot against 10.2 uA at tt, so the whole bench's supply current reaches 1.41 mA at ff_hot.
+- The sequencer's rail-up reset releases at about 1.3 V on the switched rail, shortly before the rail reaches 90% of VDD. This comes from a transistor-level run of seq_power with the synthesised sequencer at tt, made during design and not kept as a bench. The two-flop synchroniser then holds the state for two more clock edges.
 - The OpenROAD flow synthesises the sequencer itself, so the routed netlist is not the one simulated at transistor level, and both timing corners read the flow's one nominal parasitic file.
 - PD must be high while VDD ramps, because the macro has no power-on reset.
 
