@@ -128,7 +128,8 @@ which is kept equal to the locked copy and never edited here.
 The open items are kept in `signoff/pending` and printed by every test run.
 The converter core is not drawn yet, so no row has been run with it
 extracted, although the specification holds the binding rows there. That
-item and the planted layout fault stand in the list.
+item, the planted layout fault, the datasheet and a sequencer bench around
+the real-number model stand in the list.
 
 ## 5. Limitations of this revision
 
