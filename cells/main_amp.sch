@@ -15,15 +15,16 @@ C {ipin.sym} -160 -660 0 0 {name=p4 lab=INN}
 C {opin.sym} -160 -620 0 0 {name=p5 lab=OUT}
 C {iopin.sym} -160 -580 0 0 {name=p6 lab=IBIAS}
 C {ipin.sym} -160 -540 0 0 {name=p7 lab=EN}
+C {ipin.sym} -160 -500 0 0 {name=p8 lab=EN_BIAS}
 
 T {---- switched rail ----} 160 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MSW L=0.35 W=56 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=MSW L=0.35 W=128 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l2 lab=ENB}
 C {lab_pin.sym} 620 -570 0 1 {name=l3 lab=VSW}
 C {lab_pin.sym} 620 -600 0 1 {name=l4 lab=VDD}
 T {cuts tail and output sources when EN is low;
-regular Vt, L=0.35 for pA leakage; 20 mV at 140 uA} 500 -720 0 0 0.2 0.2 {}
+regular Vt, L=0.35 for pA leakage; 2.5 uA/um like MSD} 500 -720 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 200 -600 0 0 {name=MSD L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -630 0 1 {name=l5 lab=VDD}
@@ -49,13 +50,14 @@ C {lab_pin.sym} 620 -320 0 1 {name=l15 lab=TS}
 C {lab_pin.sym} 620 -350 0 1 {name=l16 lab=VDD}
 T {tail, 2 units, 20 uA; sets slew at 9 V/us} 500 -300 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=M7 L=1 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=M7 L=1 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -380 0 1 {name=l17 lab=VSW}
 C {lab_pin.sym} 980 -350 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 1020 -320 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 1020 -350 0 1 {name=l20 lab=VDD}
-T {output load, 12 units, 120 uA
-for gm2 near 2 mS} 900 -300 0 0 0.2 0.2 {}
+T {output load, 30 units, 306 uA. Above C_line I_tail / Cc
+with margin at every corner, so a wake from 0 V slews
+under Miller control and does not overshoot} 900 -300 0 0 0.2 0.2 {}
 
 T {---- input pair ----} 460 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 0 {name=M1 L=2 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -90,12 +92,12 @@ C {lab_pin.sym} 520 200 0 1 {name=l36 lab=VSS}
 T {matched to M3} 460 260 0 0 0.2 0.2 {}
 
 T {---- second stage ----} 960 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6 L=1 W=80 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6 L=1 W=200 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 980 200 0 0 {name=l38 lab=N1}
-C {lab_pin.sym} 1020 230 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 1020 230 0 1 {name=l39 lab=VSSW}
 C {lab_pin.sym} 1020 200 0 1 {name=l40 lab=VSS}
-T {sized so N1 sits at N0 with 120 uA,
+T {sized so N1 sits at N0 with 306 uA,
 no systematic offset at any corner} 960 260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1 L=6 model=res_high_po spiceprefix=X mult=1}
@@ -112,28 +114,86 @@ T {2.1 pF for 9.3 MHz crossover;
 bottom plate on OUT} 1240 130 0 0 0.2 0.2 {}
 
 T {---- power-down ----} 1560 -760 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MI1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MI1 L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -630 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 1580 -600 0 0 {name=l47 lab=EN}
 C {lab_pin.sym} 1620 -570 0 1 {name=l48 lab=ENB}
 C {lab_pin.sym} 1620 -600 0 1 {name=l49 lab=VDD}
-T {inverter; L=0.35 against
-short-channel leakage} 1500 -720 0 0 0.2 0.2 {}
+T {inverter; L=0.35 against short-channel leakage,
+strong so that MSW opens with the footer} 1500 -720 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MI2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=MI2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 1 {name=l50 lab=ENB}
 C {lab_pin.sym} 1580 200 0 0 {name=l51 lab=EN}
 C {lab_pin.sym} 1620 230 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 1620 200 0 1 {name=l53 lab=VSS}
-T {inverter, minimum size} 1540 260 0 0 0.2 0.2 {}
+T {inverter} 1540 260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l54 lab=N1}
-C {lab_pin.sym} 280 200 0 0 {name=l55 lab=ENB}
-C {lab_pin.sym} 320 230 0 1 {name=l56 lab=VSS}
-C {lab_pin.sym} 320 200 0 1 {name=l57 lab=VSS}
-T {holds N1 low, so M6 is off
-and OUT floats} 200 260 0 0 0.2 0.2 {}
+
+T {---- footer and rail discharge ----} 1560 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 500 0 0 {name=MFT L=0.15 W=96 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 500 0 0 {name=l70 lab=ENF}
+C {lab_pin.sym} 1620 470 0 1 {name=l71 lab=VSSW}
+C {lab_pin.sym} 1620 500 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 1620 530 0 1 {name=l73 lab=VSS}
+T {cuts M6 with MSW, so N1 can keep its\nvoltage in power-down; 12 mV at 306 uA} 1500 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MSWOFF L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1880 500 0 0 {name=l74 lab=ENB}
+C {lab_pin.sym} 1920 470 0 1 {name=l75 lab=VSW}
+C {lab_pin.sym} 1920 500 0 1 {name=l76 lab=VSS}
+C {lab_pin.sym} 1920 530 0 1 {name=l77 lab=VSS}
+T {empties VSW at power-down, which would\notherwise drain through M7 into the line} 1800 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=MI3 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 500 0 0 {name=l100 lab=ENB}
+C {lab_pin.sym} 2220 470 0 1 {name=l101 lab=VDD}
+C {lab_pin.sym} 2220 500 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 2220 530 0 1 {name=l103 lab=ENF}
+T {ENF drives the footer one gate after MSW,\nso M6 is cut no sooner than M7} 2100 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=MI4 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 700 0 0 {name=l104 lab=ENB}
+C {lab_pin.sym} 2220 670 0 1 {name=l105 lab=ENF}
+C {lab_pin.sym} 2220 700 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 2220 730 0 1 {name=l107 lab=VSS}
+T {inverter} 2100 760 0 0 0.2 0.2 {}
+
+T {---- Miller node preset ----} 160 400 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MRS L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 500 0 0 {name=l78 lab=EN}
+C {lab_pin.sym} 220 470 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 220 500 0 1 {name=l80 lab=VDD}
+C {lab_pin.sym} 220 530 0 1 {name=l81 lab=IBR}
+T {replica branch on only while EN is low} 100 560 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 700 0 0 {name=MRP L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 700 0 0 {name=l82 lab=IBIAS}
+C {lab_pin.sym} 220 670 0 1 {name=l83 lab=IBR}
+C {lab_pin.sym} 220 700 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 220 730 0 1 {name=l85 lab=VR}
+T {copy of MB, 10 uA} 100 760 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRN L=1 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 900 0 0 {name=l86 lab=VR}
+C {lab_pin.sym} 220 870 0 1 {name=l87 lab=VR}
+C {lab_pin.sym} 220 900 0 1 {name=l88 lab=VSS}
+C {lab_pin.sym} 220 930 0 1 {name=l89 lab=VSS}
+T {M6 at the density of M7 / M6,\n1.53 uA/um, so VR is N1 in operation} 100 960 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MPRE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 600 0 0 {name=l90 lab=EN_BIAS}
+C {lab_pin.sym} 620 570 0 1 {name=l91 lab=N1}
+C {lab_pin.sym} 620 600 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 620 630 0 1 {name=l93 lab=PRE}
+T {N1 preset to VR while the bias runs\nand EN is low, so M6 wakes at the\ncurrent of M7} 500 660 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MPRE2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 800 0 0 {name=l94 lab=ENB}
+C {lab_pin.sym} 620 770 0 1 {name=l95 lab=PRE}
+C {lab_pin.sym} 620 800 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 620 830 0 1 {name=l97 lab=VR}
+T {opens at EN} 500 860 0 0 0.2 0.2 {}
 
 T {---- wire loads ----} 1860 -160 0 0 0.25 0.25 {}
 C {capa.sym} 1900 0 0 0 {name=Cw1 value=10f lvs_ignore=open}
@@ -148,4 +208,7 @@ C {lab_pin.sym} 2300 30 0 1 {name=l63 lab=VSS}
 C {capa.sym} 2500 0 0 0 {name=Cw4 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2500 -30 0 1 {name=l64 lab=VSW}
 C {lab_pin.sym} 2500 30 0 1 {name=l65 lab=VSS}
+C {capa.sym} 2700 0 0 0 {name=Cw5 value=10f lvs_ignore=open}
+C {lab_pin.sym} 2700 -30 0 1 {name=l66 lab=VSSW}
+C {lab_pin.sym} 2700 30 0 1 {name=l67 lab=VSS}
 T {estimated routing} 1860 60 0 0 0.2 0.2 {}

@@ -41,11 +41,11 @@ C {lab_pin.sym} -680 -1000 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -680 -970 0 1 {name=l22 lab=IBIAS}
 T {20 uA at 1.25 uA/um, Vsg 1.16 V at ss_cold} -780 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -400 -1000 0 0 {name=MPULLUP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -420 -1000 0 0 {name=l23 lab=EN_NIC}
+C {lab_pin.sym} -420 -1000 0 0 {name=l23 lab=EN_MAIN}
 C {lab_pin.sym} -380 -1030 0 1 {name=l24 lab=VDD}
 C {lab_pin.sym} -380 -1000 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -380 -970 0 1 {name=l26 lab=IBIAS}
-T {turns the mirrors off, carries the sink when off} -480 -1060 0 0 0.2 0.2 {}
+T {turns the mirrors off until EN_MAIN, carries the sink} -480 -1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -1000 0 0 {name=MTAIL L=0.35 W=40 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -120 -1000 0 0 {name=l27 lab=IBIAS}
 C {lab_pin.sym} -80 -1030 0 1 {name=l28 lab=VDD}
@@ -62,6 +62,27 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -800 0 0 {name=CGATE model=cap_mim_m3_1 W
 C {lab_pin.sym} -400 -830 0 1 {name=l34 lab=VDD}
 C {lab_pin.sym} -400 -770 0 1 {name=l35 lab=OUTPUT_GATE}
 T {1 pF, holds the source gate against NOUT} -440 -730 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/pfet_01v8.sym} -1100 -1000 0 0 {name=MINV2P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1120 -1000 0 0 {name=l140 lab=EN_MAIN}
+C {lab_pin.sym} -1080 -1030 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} -1080 -1000 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} -1080 -970 0 1 {name=l143 lab=MAIN_OFF}
+C {sky130_fd_pr/nfet_01v8.sym} -1100 -850 0 0 {name=MINV2N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1120 -850 0 0 {name=l144 lab=EN_MAIN}
+C {lab_pin.sym} -1080 -880 0 1 {name=l145 lab=MAIN_OFF}
+C {lab_pin.sym} -1080 -850 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} -1080 -820 0 1 {name=l147 lab=VSS}
+T {MAIN_OFF, minimum size} -1180 -790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -800 0 0 {name=MGATEOFF L=0.35 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -120 -800 0 0 {name=l148 lab=EN_MAIN}
+C {lab_pin.sym} -80 -830 0 1 {name=l149 lab=VDD}
+C {lab_pin.sym} -80 -800 0 1 {name=l150 lab=VDD}
+C {lab_pin.sym} -80 -770 0 1 {name=l151 lab=OUTPUT_GATE}
+T {turns the output source off within a few ns
+at power-down, where RGATE alone takes 120 ns
+and dumps charge into the line} -180 -730 0 0 0.2 0.2 {}
+
 
 T {Converter amplifier} -700 -630 0 0 0.4 0.4 {}
 L 4 -700 -590 900 -590 {}
@@ -91,11 +112,12 @@ C {lab_pin.sym} -280 -300 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} -280 -270 0 1 {name=l51 lab=VSS}
 T {matches MMIRD} -380 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MHOLD L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 -300 0 0 {name=l52 lab=NIC_OFF}
+C {lab_pin.sym} -20 -300 0 0 {name=l52 lab=MAIN_OFF}
 C {lab_pin.sym} 20 -330 0 1 {name=l53 lab=STAGE1}
 C {lab_pin.sym} 20 -300 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 20 -270 0 1 {name=l55 lab=VSS}
-T {holds MSINK off while disabled} -80 -240 0 0 0.2 0.2 {}
+T {holds MSINK off while disabled; minimum size,
+so MSINK turns off no sooner than MSOURCE} -80 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -500 0 0 {name=MSOURCE L=0.35 W=480 nf=120 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 -500 0 0 {name=l56 lab=OUTPUT_GATE}
 C {lab_pin.sym} 320 -530 0 1 {name=l57 lab=VDD}
@@ -156,20 +178,22 @@ C {lab_pin.sym} 1450 -880 0 1 {name=l86 lab=NLOAD}
 C {lab_pin.sym} 1450 -820 0 1 {name=l87 lab=FEEDBACK}
 T {0.1 pF, zero near 66 MHz} 1410 -790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 -1000 0 0 {name=CN1 model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1450 -1030 0 1 {name=l88 lab=NLOAD}
-C {lab_pin.sym} 1450 -970 0 1 {name=l89 lab=OUT}
+C {lab_pin.sym} 1450 -1030 0 1 {name=l88 lab=OUT}
+C {lab_pin.sym} 1450 -970 0 1 {name=l89 lab=NLOAD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -1000 0 0 {name=CN2 model=cap_mim_m3_1 W=29.5 L=29.5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1700 -1030 0 1 {name=l90 lab=NLOAD}
-C {lab_pin.sym} 1700 -970 0 1 {name=l91 lab=OUT}
+C {lab_pin.sym} 1700 -1030 0 1 {name=l90 lab=OUT}
+C {lab_pin.sym} 1700 -970 0 1 {name=l91 lab=NLOAD}
 T {C_N, two 1.76 pF units, sized up from 3.3 pF
-for the gain lost to the pair input capacitance} 1410 -1070 0 0 0.2 0.2 {}
+for the gain lost to the pair input capacitance.
+Bottom plates on NLOAD keep their substrate
+capacitance off the line} 1410 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1430 -550 0 0 {name=MTIE L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1410 -550 0 0 {name=l92 lab=NIC_OFF}
+C {lab_pin.sym} 1410 -550 0 0 {name=l92 lab=MAIN_OFF}
 C {lab_pin.sym} 1450 -580 0 1 {name=l93 lab=NLOAD}
 C {lab_pin.sym} 1450 -550 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1450 -520 0 1 {name=l95 lab=OUT}
-T {ties NLOAD to OUT so C_N wakes discharged,
-drop 7 mV with the ratio current} 1370 -490 0 0 0.2 0.2 {}
+T {ties NLOAD to OUT in power-down
+so C_N wakes discharged} 1370 -490 0 0 0.2 0.2 {}
 
 T {Attenuator and pre-charge} 2000 -1130 0 0 0.4 0.4 {}
 L 4 2000 -1090 2800 -1090 {}
@@ -200,24 +224,52 @@ C {lab_pin.sym} 2000 -400 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 2000 -370 0 1 {name=l111 lab=VSS}
 T {under 1 kohm against 200 kohm} 1900 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 -1000 0 0 {name=CATT1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2350 -1030 0 1 {name=l112 lab=OUT}
-C {lab_pin.sym} 2350 -970 0 1 {name=l113 lab=SENSE}
+C {lab_pin.sym} 2350 -1030 0 1 {name=l112 lab=SENSE}
+C {lab_pin.sym} 2350 -970 0 1 {name=l113 lab=OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 -1000 0 0 {name=CATT2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -1030 0 1 {name=l114 lab=OUT}
-C {lab_pin.sym} 2600 -970 0 1 {name=l115 lab=SENSE}
-T {2 pF bypass in two 1 pF units, corner 0.5 MHz} 2310 -1070 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2600 -1030 0 1 {name=l114 lab=SENSE}
+C {lab_pin.sym} 2600 -970 0 1 {name=l115 lab=OUT}
+T {2 pF bypass in two 1 pF units, corner 0.5 MHz.
+Bottom plates on OUT, off the 150 kohm tap} 2310 -1070 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2330 -700 0 0 {name=MJOIN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2310 -700 0 0 {name=l116 lab=EN_MAIN}
 C {lab_pin.sym} 2350 -730 0 1 {name=l117 lab=SENSE}
 C {lab_pin.sym} 2350 -700 0 1 {name=l118 lab=VSS}
 C {lab_pin.sym} 2350 -670 0 1 {name=l119 lab=JOIN}
-T {joins the taps from EN_MAIN} 2390 -700 0 0 0.2 0.2 {}
+T {SENSE on the warm-up tap from EN_MAIN} 2390 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2330 -550 0 0 {name=MJOIN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2310 -550 0 0 {name=l120 lab=NIC_OFF}
 C {lab_pin.sym} 2350 -580 0 1 {name=l121 lab=JOIN}
 C {lab_pin.sym} 2350 -550 0 1 {name=l122 lab=VSS}
-C {lab_pin.sym} 2350 -520 0 1 {name=l123 lab=FEEDBACK}
-T {until EN_NIC, opens with the tie} 2390 -560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2350 -520 0 1 {name=l123 lab=WARM_TAP}
+T {until EN_NIC} 2390 -560 0 0 0.2 0.2 {}
+
+T {Warm-up divider} 2000 -250 0 0 0.4 0.4 {}
+L 4 2000 -210 2800 -210 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 -120 0 0 {name=RWARM1 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 -150 0 1 {name=l160 lab=OUT}
+C {lab_pin.sym} 2000 -90 0 1 {name=l161 lab=WARM1}
+C {lab_pin.sym} 1980 -120 0 0 {name=l162 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2150 -120 0 0 {name=RWARM2 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2150 -150 0 1 {name=l163 lab=WARM1}
+C {lab_pin.sym} 2150 -90 0 1 {name=l164 lab=WARM2}
+C {lab_pin.sym} 2130 -120 0 0 {name=l165 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2300 -120 0 0 {name=RWARM3 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2300 -150 0 1 {name=l166 lab=WARM2}
+C {lab_pin.sym} 2300 -90 0 1 {name=l167 lab=WARM_TAP}
+C {lab_pin.sym} 2280 -120 0 0 {name=l168 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2450 -120 0 0 {name=RWARM4 W=1.41 L=33.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2450 -150 0 1 {name=l169 lab=WARM_TAP}
+C {lab_pin.sym} 2450 -90 0 1 {name=l170 lab=WARM_FOOT}
+C {lab_pin.sym} 2430 -120 0 0 {name=l171 lab=VSS}
+T {copy of the feedback ratio on OUT, no bypass, so
+its tap holds SENSE at OUT / 4 while the converter warms} 2000 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 -120 0 0 {name=MWFOOT L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 -120 0 0 {name=l172 lab=EN_MAIN}
+C {lab_pin.sym} 2640 -150 0 1 {name=l173 lab=WARM_FOOT}
+C {lab_pin.sym} 2640 -120 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 2640 -90 0 1 {name=l175 lab=VSS}
+T {matches MFOOT, open in power-down} 2560 -30 0 0 0.2 0.2 {}
 
 T {Estimated wire loads} 1100 -250 0 0 0.4 0.4 {}
 L 4 1100 -210 2200 -210 {}

@@ -7,7 +7,7 @@
 
 * blocks
 xbias VDD VSS EN_BIAS IB_MAIN IB_NIC                  bias_core
-xmain VDD VSS VREF FB OUT IB_MAIN EN_MAIN             main_amp
+xmain VDD VSS VREF FB OUT IB_MAIN EN_MAIN EN_BIAS     main_amp
 xnic  VDD VSS OUT NOUT NLOAD IB_NIC EN_MAIN EN_NIC    nic_core
 
 * estimated wire loads
