@@ -13,7 +13,7 @@ CONFIG     := signoff/line_driver.toml
 # Yosys's abc can hang under a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists seq sim crossings test pytest signoff pending clean
+.PHONY: all deps netlists seq sim crossings mismatch test pytest signoff pending clean
 
 all: netlists seq
 
@@ -64,12 +64,27 @@ sim: deps all
 # Crossings of the specification's ranges that CI does not run. The corner
 # list is joined with the benches and cells of the sign-off configuration.
 CROSSINGS  := ff_cold,ff_hot_low,ss_low_cold,ss_low_hot
-CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole
+CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole pd rewake
+CROSS_OUT  := $(BUILD)/signoff/crossings
 
+# One run of all benches, because each run empties its out folder first.
 crossings: deps all
 	@mkdir -p $(BUILD)/cross
 	{ cat tb/crossings.corners.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/cross/crossings.toml
-	for bench in $(CROSS_RUNS); do signoff sim $(BUILD)/cross/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 || exit 1; done
+	signoff sim $(BUILD)/cross/crossings.toml $(CROSS_RUNS) --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSS_OUT)
+
+# Mismatch samples of the loop and settling benches at every locked corner,
+# which CI does not run. The locked corners are joined with the project's
+# own rows and the benches and cells of the sign-off configuration.
+LIMITS        := signoff/line_driver.limits.toml
+MISMATCH_RUNS := settle nic_loop loop
+MISMATCH_OUT  := $(BUILD)/signoff/mismatch
+
+mismatch: deps all
+	@mkdir -p $(BUILD)/mismatch
+	{ awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); cat tb/mismatch.rows.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/mismatch/mismatch.toml
+	signoff validate $(BUILD)/mismatch/mismatch.toml
+	signoff sim $(BUILD)/mismatch/mismatch.toml $(MISMATCH_RUNS) --samples 10 -j 2 --out $(MISMATCH_OUT)
 
 pytest:
 	python3 -m pytest -q tests
@@ -90,3 +105,21 @@ test: deps all
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# layout
+# ----------------------------------------------------------------------------
+.PHONY: layout
+
+LAYOUT_GDS := $(BUILD)/layout/nic_core.gds
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Signoff extracts the GDS itself, so the layout is the only product.
+layout: $(LAYOUT_GDS)
+
+# Magic exits with 0 when the script fails, so the old GDS is removed first.
+$(LAYOUT_GDS): layout/nic_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/nic_core.tcl > $(@D)/nic_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/nic_core.log)"; exit 1; }

@@ -20,13 +20,17 @@ xline out far line
 .control
 tran 0.5n 2u
 
-* rising step
+* 1% of the 0.2 V step about the far end's own final value
+* The band follows the settled value, not 0.6 V, because the untrimmed offset
+* would otherwise decide this row. Offset and function rows judge accuracy.
 let settle_sig = v(far)
-let settle_target = 0.6
 let settle_tol = 2m
+let settle_quiet = 100n
+
+* rising step
 let settle_t0 = 100n
 let settle_t1 = 1.1u
-.include measure/settle.ctl
+.include measure/settle_final.ctl
 let settle_ns = settle_time*1e9
 
 * slew rate through the middle of the rising step
@@ -36,10 +40,9 @@ let slew_v_per_us = 0.1/(slew_end - slew_start)/1e6
 print settle_ns slew_v_per_us
 
 * falling step, which clips the converter
-let settle_target = 0.4
 let settle_t0 = 1.1u
 let settle_t1 = 2u
-.include measure/settle.ctl
+.include measure/settle_final.ctl
 let fall_settle_ns = settle_time*1e9
 print fall_settle_ns
 .endc

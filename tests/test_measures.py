@@ -102,6 +102,70 @@ def test_settle_without_signal_fails(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# settling about the final value
+# ----------------------------------------------------------------------------
+def single_pole_settle(tau, step, window, quiet=100e-9, tol=2e-3):
+    """Last exit from the band about the average of the window's last stretch, in ns."""
+    rest = tau / quiet * (math.exp(-(window - quiet) / tau) - math.exp(-window / tau))
+    return -tau * math.log(rest + tol / abs(step)) * 1e9
+
+
+@pytest.mark.parametrize("tau, v0, v1, v2", [
+    (50e-9, 0.4, 0.6, 0.4),
+    (50e-9, 0.4, 0.605, 0.395),
+    (100e-9, 0.4, 0.6, 0.3),
+    (100e-9, 0.3, 0.6, 0.4),
+])
+def test_settle_final_single_pole(tmp_path, tau, v0, v1, v2):
+    values, failed = run_case(tmp_path, "settle_final_rc", tau=tau, v0=v0, v1=v1, v2=v2)
+    assert not failed
+    assert values["settle_ns"] == pytest.approx(single_pole_settle(tau, v1 - v0, 1e-6), abs=1.5)
+    assert values["fall_settle_ns"] == pytest.approx(single_pole_settle(tau, v1 - v2, 0.9e-6), abs=1.5)
+
+
+@pytest.mark.parametrize("first, second, settled", [
+    (5e-3, -5e-3, 406.0),
+    (-5e-3, 5e-3, 406.0),
+    (8e-3, -3e-3, 403.33),
+    (-3e-3, 8e-3, 407.5),
+    (8e-3, 1.5e-3, 207.5),
+    (-8e-3, -1.5e-3, 207.5),
+])
+def test_settle_final_takes_last_exit(tmp_path, first, second, settled):
+    values, failed = run_case(tmp_path, "settle_final_ring", first=first, second=second)
+    assert not failed
+    assert values["settle_ns"] == pytest.approx(settled, abs=0.5)
+
+
+def test_settle_final_still_moving_fails(tmp_path):
+    values, failed = run_case(tmp_path, "settle_final_rc", tau=500e-9)
+    assert failed
+    assert "settle_ns" not in values
+
+
+def test_settle_final_failed_second_use_keeps_no_result(tmp_path):
+    values, failed = run_case(tmp_path, "settle_final_rc", drift=10e-3)
+    assert failed
+    assert values["settle_ns"] == pytest.approx(single_pole_settle(50e-9, 0.2, 1e-6), abs=1.5)
+    assert "fall_settle_ns" not in values
+
+
+def test_settle_final_without_step_fails(tmp_path):
+    values, failed = run_case(tmp_path, "settle_final_rc", v1=0.4)
+    assert failed
+    assert "settle_ns" not in values
+    assert "fall_settle_ns" not in values
+
+
+@pytest.mark.parametrize("drop", ["r1", "let settle_quiet", "let settle_tol"])
+def test_settle_final_missing_input_fails(tmp_path, drop):
+    values, failed = run_case(tmp_path, "settle_final_rc", drop=drop)
+    assert failed
+    assert "settle_ns" not in values
+    assert "fall_settle_ns" not in values
+
+
+# ----------------------------------------------------------------------------
 # window error
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("up, down, worst", [(5e-3, 3e-3, 5.0), (3e-3, 5e-3, 5.0), (1e-3, 2e-3, 2.0)])
