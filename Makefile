@@ -9,13 +9,14 @@ SIM_NETS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
 LVS_NETS   := $(CELLS:%=$(BUILD)/netlist_lvs/%.spice)
 SEQ_NET    := $(BUILD)/seq/seq.spice
 CONFIG     := signoff/line_driver.toml
+CONFIGS    := $(CONFIG) signoff/nic_core.toml
 
 # Yosys's abc can hang under a long TMPDIR.
 export TMPDIR := /tmp
 
 .PHONY: all deps netlists seq sim crossings mismatch test pytest signoff pending clean
 
-all: netlists seq
+all: netlists seq layout
 
 # ----------------------------------------------------------------------------
 # tools
@@ -90,7 +91,7 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -99,7 +100,7 @@ pending:
 # The open items are printed whatever the verdict.
 test: deps all
 	python3 -m pytest -q tests; tests=$$?; \
-	signoff run $(CONFIG); verdict=$$?; \
+	verdict=0; for config in $(CONFIGS); do signoff run $$config || verdict=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$(( tests || verdict ))
 

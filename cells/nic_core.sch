@@ -271,24 +271,3 @@ C {lab_pin.sym} 2640 -120 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 2640 -90 0 1 {name=l175 lab=VSS}
 T {matches MFOOT, open in power-down} 2560 -30 0 0 0.2 0.2 {}
 
-T {Estimated wire loads} 1100 -250 0 0 0.4 0.4 {}
-L 4 1100 -210 2200 -210 {}
-C {capa.sym} 1150 -120 0 0 {name=CW1 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1150 -150 0 1 {name=l124 lab=STAGE1}
-C {lab_pin.sym} 1150 -90 0 1 {name=l125 lab=VSS}
-C {capa.sym} 1300 -120 0 0 {name=CW2 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1300 -150 0 1 {name=l126 lab=TAIL}
-C {lab_pin.sym} 1300 -90 0 1 {name=l127 lab=VSS}
-C {capa.sym} 1450 -120 0 0 {name=CW3 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1450 -150 0 1 {name=l128 lab=SENSE}
-C {lab_pin.sym} 1450 -90 0 1 {name=l129 lab=VSS}
-C {capa.sym} 1600 -120 0 0 {name=CW4 value=5f lvs_ignore=open}
-C {lab_pin.sym} 1600 -150 0 1 {name=l130 lab=FEEDBACK}
-C {lab_pin.sym} 1600 -90 0 1 {name=l131 lab=VSS}
-C {capa.sym} 1750 -120 0 0 {name=CW5 value=15f lvs_ignore=open}
-C {lab_pin.sym} 1750 -150 0 1 {name=l132 lab=NOUT}
-C {lab_pin.sym} 1750 -90 0 1 {name=l133 lab=VSS}
-C {capa.sym} 1900 -120 0 0 {name=CW6 value=10f lvs_ignore=open}
-C {lab_pin.sym} 1900 -150 0 1 {name=l134 lab=OUTPUT_GATE}
-C {lab_pin.sym} 1900 -90 0 1 {name=l135 lab=VSS}
-T {short local routes, NOUT runs to the C_N array} 1100 -40 0 0 0.2 0.2 {}
