@@ -19,17 +19,17 @@ PNG = ROOT / "doc" / "nic_core_layout.png"
 # Matched groups by instance name (GDS property 61), with their labels
 GROUPS = {
     "attenuator row": ["dummy_att1", "ratt1", "ratt2", "ratt3", "ratt4", "dummy_att2"],
-    "ratio row": ["dummy_ratio1", "rratio1", "rratio2", "rratio3", "rratio4", "dummy_ratio2"],
-    "warm-up row": ["dummy_warm1", "rwarm1", "rwarm2", "rwarm3", "rwarm4", "dummy_warm2"],
-    "common-centroid pair": ["pair_dummy1", "pair_dummy2", "pair_dummy3", "pair_dummy4",
+    "ratio": ["dummy_ratio1", "rratio1", "rratio2", "rratio3", "rratio4", "dummy_ratio2"],
+    "warm-up": ["dummy_warm1", "rwarm1", "rwarm2", "rwarm3", "rwarm4", "dummy_warm2"],
+    "input quad": ["pair_dummy1", "pair_dummy2", "pair_dummy3", "pair_dummy4",
                              "mpairn_a", "mpairn_b", "mpairp_a", "mpairp_b"],
     "mirror": ["mmird", "mmiro"],
     "C_N units": ["cn1", "cn2"],
     "attenuator bypass": ["catt1", "catt2"],
 }
 
-WIDTH = 900
-MARGIN = 14.0
+WIDTH = 700
+MARGIN = 26.0
 
 
 def tag_png(path, text):
@@ -75,7 +75,7 @@ def main():
         note.style = lay.Annotation.StyleLine
         view.insert_annotation(note)
 
-    extent = layout.top_cell().dbbox().enlarged(MARGIN, 4)
+    extent = layout.top_cell().dbbox().enlarged(MARGIN, 8)
     view.zoom_box(extent)
     height = int(WIDTH * extent.height() / extent.width())
     view.save_image(str(PNG), WIDTH, height)

@@ -33,15 +33,16 @@ set mos_table {
     MWFOOT    nfet  10    0.15  2    WARM_FOOT    EN_MAIN      VSS          VSS
 }
 
-# Resistor ends: the near end faces the bus, the far end the cell edge.
+# Resistor ends: near and far, which are left and right in the attenuator.
+# The attenuator is wound so that every joint is between neighbours.
 set res_table {
     RGATE     0p35  54    IBIAS        OUTPUT_GATE
     RRATIO1   1p41  33.5  NLOAD        RATIO1
     RRATIO2   1p41  33.5  RATIO2       RATIO1
     RRATIO3   1p41  33.5  FEEDBACK     RATIO2
     RRATIO4   1p41  33.2  FEEDBACK     RATIO_FOOT
-    RATT1     0p35  200   OUT          ATT1
-    RATT2     0p35  200   ATT2         ATT1
+    RATT1     0p35  200   ATT1         OUT
+    RATT2     0p35  200   ATT1         ATT2
     RATT3     0p35  200   SENSE        ATT2
     RATT4     0p35  200   SENSE        ATT_FOOT
     RWARM1    1p41  33.5  OUT          WARM1
@@ -61,25 +62,34 @@ set cap_table {
     CATT2     22    22    SENSE        OUT
 }
 
-# Bus tracks, top to bottom, with the nets of the resistor rows lowest.
-# STAGE1 is kept six tracks from NOUT, because
-# any coupling between them adds to CMILLER.
+# Bus tracks, top to bottom. The control nets lie nearest the device rows
+# and span the switch group alone, so no riser of the amplifier crosses
+# them. VDD shields them from the analog nets.
 set tracks {
-    VDD TAIL MIRROR STAGE1 NIC_OFF MAIN_OFF EN_MAIN EN_NIC JOIN NOUT
-    IBIAS OUTPUT_GATE VSS NLOAD OUT SENSE FEEDBACK WARM_TAP RATIO_FOOT
+    NIC_OFF EN_NIC MAIN_OFF EN_MAIN VDD STAGE1 MIRROR TAIL VSS NOUT
+    OUTPUT_GATE IBIAS JOIN SENSE FEEDBACK WARM_TAP NLOAD OUT RATIO_FOOT
     ATT_FOOT WARM_FOOT RATIO1 RATIO2 ATT1 ATT2 WARM1 WARM2
 }
 set ports {VDD VSS OUT NOUT NLOAD IBIAS EN_MAIN EN_NIC}
+
+# Control nets and the high-impedance nodes that they must not reach
+set control {EN_MAIN EN_NIC NIC_OFF MAIN_OFF}
+set quiet {STAGE1 MIRROR TAIL SENSE FEEDBACK WARM_TAP JOIN OUTPUT_GATE IBIAS}
 
 # ----------------------------------------------------------------------------
 # drawing rules (um)
 # ----------------------------------------------------------------------------
 set gap          4.0    ;# between device guard rings
 set bar_reach    1.8    ;# metal2 bars past a MOS guard ring
+set quad_reach   2.4    ;# the same in the input quad, whose risers pass both rows
+set quad_gap     5.2
+set switch_reach 3.2    ;# the same for a switch, whose gate rises alone
 set res_gap      1.0    ;# between resistor units of a row
+set stub         6.0    ;# metal2 past an attenuator unit's end contact
 set track_pitch  1.0
 set wide         0.4    ;# met3 risers and met4 tracks
 set space3       0.3
+set apart        2.4    ;# met3 between a control riser and a quiet one
 set well_margin  0.265  ;# well past the generator's fixed box
 
 foreach {name model w l nf d g s b} $mos_table {
@@ -130,22 +140,38 @@ proc generate {device name x y args} {
     return [extent $name]
 }
 
+# Net classes that must keep apart
+proc clash {a b} {
+    expr {([lsearch $::control $a] >= 0 && [lsearch $::quiet $b] >= 0) ||
+          ([lsearch $::control $b] >= 0 && [lsearch $::quiet $a] >= 0)}
+}
+
 # ----------------------------------------------------------------------------
 # risers and bus
 # ----------------------------------------------------------------------------
 # Every terminal reaches its net's met4 track through one met3 riser. A riser
 # takes the free place nearest the middle of its terminal's metal2 bar (on a
 # long bar, nearest its right end), so risers never touch, and met3 carries
-# nothing else in the device rows.
+# nothing else in the device rows. A control riser keeps clear of quiet
+# risers and of quiet metal2 bars, and the other way round.
 set blocked {}
+set bars {}
 set track_y [dict create]
 set track_x [dict create]
 
-proc free {x1 y1 x2 y2} {
+proc free {net x1 y1 x2 y2} {
     foreach item $::blocked {
-        lassign $item a b c d
-        if {$x1 < $c + $::space3 && $a < $x2 + $::space3 &&
-            $y1 < $d + $::space3 && $b < $y2 + $::space3} {
+        lassign $item a b c d owner
+        set space [expr {[clash $net $owner] ? $::apart : $::space3}]
+        if {$x1 < $c + $space && $a < $x2 + $space &&
+            $y1 < $d + $space && $b < $y2 + $space} {
+            return 0
+        }
+    }
+    foreach item $::bars {
+        lassign $item a b c d owner
+        if {![clash $net $owner]} continue
+        if {$x1 < $c + $::apart && $a < $x2 + $::apart && $y1 < $d && $b < $y2} {
             return 0
         }
     }
@@ -175,8 +201,8 @@ proc riser {net xlo xhi y end {taps {}}} {
         }
         set x [expr {round($x * 200.0) / 200.0}]
         if {$x < $first || $x > $last} continue
-        if {![free [expr {$x - $half}] $low [expr {$x + $half}] $high]} continue
-        lappend ::blocked [list [expr {$x - $half}] $low [expr {$x + $half}] $high]
+        if {![free $net [expr {$x - $half}] $low [expr {$x + $half}] $high]} continue
+        lappend ::blocked [list [expr {$x - $half}] $low [expr {$x + $half}] $high $net]
         rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
         square via3 $x $top 0.32
         switch $end {
@@ -231,8 +257,11 @@ proc farther {track a b} {
 }
 
 # Horizontal metal2 bar of a terminal.
-proc bar {x1 x2 y} {
+proc bar {x1 x2 y {net ""}} {
     rect metal2 $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}]
+    if {$net ne ""} {
+        lappend ::bars [list $x1 [expr {$y - 0.16}] $x2 [expr {$y + 0.16}] $net]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -242,6 +271,11 @@ proc bar {x1 x2 y} {
 # generator leaves fingers unconnected: sources and drains are strapped on
 # metal2, and gates on metal1 above and below the fingers, because under
 # 0.26 um the kit alternates the poly contacts between the two ends.
+#
+# A switch (a control gate on one finger, or on a long gate contacted at
+# both ends, over a quiet source or drain) takes its gate from the middle of
+# the lower strip alone. Its source and drain rise from the far ends of
+# longer bars, so the control riser stays clear of both.
 proc mos {name x y {unit ""} {nets ""}} {
     lassign [dict get $::mos [expr {$unit eq "" ? $name : $unit}]] model w l nf d g s b
     if {$nets ne ""} {lassign $nets d g s b}
@@ -249,12 +283,22 @@ proc mos {name x y {unit ""} {nets ""}} {
         set w [expr {$w / 2.0}]
         set nf [expr {$nf / 2}]
     }
+    set switch [expr {[lsearch $::control $g] >= 0 && ($nf == 1 || $l >= 0.26) &&
+                      ([lsearch $::quiet $d] >= 0 || [lsearch $::quiet $s] >= 0)}]
+    set reach [expr {$switch ? $::switch_reach : $::bar_reach}]
+    set x [expr {$x + $reach - $::bar_reach}]
     set finger [expr {$w / $nf}]
     set guard_via [expr {$s eq $b ? 100 : 0}]
     lassign [generate sky130_fd_pr__${model}_01v8 [string tolower $name] $x $y \
-        w $finger l $l nf $nf viagl $guard_via] x1 y1 x2 y2
+        w $finger l $l nf $nf viagl $guard_via topc [expr {!$switch}]] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
+
+    # A switch has no upper gate contact, which the generator takes off the
+    # top of the guard ring, so the fingers sit below the middle.
+    if {$switch} {
+        set cy [expr {$cy + ($model eq "nfet" ? 0.155 : 0.175)}]
+    }
     set ring [expr {($x2 - $x1) / 2.0 - $::well_margin}]
     set pitch [expr {$l + 0.29}]
     if {$nf > 1 && $l < 0.26} {set pitch [expr {$l + 0.33}]}
@@ -279,12 +323,12 @@ proc mos {name x y {unit ""} {nets ""}} {
             lappend drain_x $xk
         }
     }
-    set left [expr {$cx - $ring - $::bar_reach}]
-    set right [expr {$cx + $ring + $::bar_reach}]
+    set left [expr {$cx - $ring - $reach}]
+    set right [expr {$cx + $ring + $reach}]
     set source_end [expr {[tcl::mathfunc::max {*}$source_x] + 0.13}]
     set drain_start [expr {[tcl::mathfunc::min {*}$drain_x] - 0.13}]
-    bar $left $source_end $ys
-    bar $drain_start $right $yd
+    bar $left $source_end $ys $s
+    bar $drain_start $right $yd $d
     if {$guard_via} {via1 [expr {$cx - $ring}] $ys}
 
     # gates
@@ -294,10 +338,24 @@ proc mos {name x y {unit ""} {nets ""}} {
         set yg [expr {$cy + $side * $near_gate}]
         set inner [expr {$cy + $side * ($finger / 2.0 + 0.16)}]
         set outer [expr {$cy + $side * ($finger / 2.0 + 0.435)}]
+        if {$switch && $side > 0} continue
         rect metal1 [expr {$cx - $reach}] [expr {min($inner, $outer)}] \
             [expr {$cx + $reach}] [expr {max($inner, $outer)}]
         square via1 $cx $yg 0.26
-        bar $left $right $yg
+        if {$switch} {
+            rect metal2 [expr {$cx - 0.3}] [expr {$yg - 0.75}] [expr {$cx + 0.3}] [expr {$yg + 0.16}]
+            lappend ::bars [list [expr {$cx - 0.3}] [expr {$yg - 0.75}] [expr {$cx + 0.3}] [expr {$yg + 0.16}] $g]
+        } else {
+            bar $left $right $yg $g
+        }
+    }
+
+    if {$switch} {
+        set yg [expr {$cy - $near_gate - 0.5}]
+        request $g [expr {$cx - 0.3}] [expr {$cx + 0.3}] $yg via2
+        request $s $left [expr {$left + 1.4}] $ys via2
+        request $d [expr {$right - 1.4}] $right $yd via2
+        return [expr {$x2 + $::well_margin + $::switch_reach - $::bar_reach}]
     }
 
     # risers, one for each net where the bars overlap, which serves diodes
@@ -356,6 +414,40 @@ proc resistor {name x y {nets ""}} {
     return [expr {$x2 + $::well_margin}]
 }
 
+# Resistor lying along x, with the top of its guard ring at y. Each end
+# leaves on a metal2 stub past the guard ring, whose outer part takes the
+# riser, so the risers of a row stand side by side beyond its ends.
+proc strip {name x y {nets ""}} {
+    lassign [dict get $::res [expr {[string match DUMMY* $name] ? [lindex $nets 0] : $name}]] model l near far
+    if {$nets ne ""} {lassign [lrange $nets 1 end] near far}
+    set cell [string tolower $name]
+    generate sky130_fd_pr__res_high_po_$model $cell $x $y l $l
+    select cell $cell
+    rotate 90
+    select cell $cell
+    set size [lmap value [box values] {expr {$value / 200.0}}]
+    set height [expr {[lindex $size 3] - [lindex $size 1]}]
+    move to [internal $x] [internal [expr {$y - $height}]]
+    select clear
+    lassign [extent $cell] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set end [expr {$l / 2.0 + 1.0}]
+    set west [expr {$cx - $end}]
+    set east [expr {$cx + $end}]
+    rect metal1 [expr {$west - 0.16}] [expr {$cy - 0.13}] [expr {$west + 0.16}] [expr {$cy + 0.13}]
+    rect metal1 [expr {$east - 0.16}] [expr {$cy - 0.13}] [expr {$east + 0.16}] [expr {$cy + 0.13}]
+    square via1 $west $cy 0.26
+    square via1 $east $cy 0.26
+    set outer_west [expr {$x1 - $::stub}]
+    set outer_east [expr {$x2 + $::stub}]
+    bar $outer_west [expr {$west + 0.13}] $cy $near
+    bar [expr {$east - 0.13}] $outer_east $cy $far
+    request $near $outer_west $x1 $cy via2
+    request $far $x2 $outer_east $cy via2
+    return $y1
+}
+
 # MIM above the bus. The top plate leaves through a met4 stub and a via3
 # below the bottom plate, and the bottom plate runs down into its riser.
 # The two risers take opposite halves, since their coupling adds to the
@@ -368,7 +460,7 @@ proc mim {name x y} {
     set middle [expr {$x1 + 0.2 + $w / 2.0}]
     request $top [expr {$x1 + 0.8}] $middle $below stub
     request $bottom $middle [expr {$x2 - 1.2}] $below plate
-    lappend ::blocked [list [expr {$x1 - 1.1}] [expr {$y1 - 1.1}] [expr {$x2 + 1.1}] [expr {$y2 + 1.1}]]
+    lappend ::blocked [list [expr {$x1 - 1.1}] [expr {$y1 - 1.1}] [expr {$x2 + 1.1}] [expr {$y2 + 1.1}] ""]
     return $x2
 }
 
@@ -387,63 +479,80 @@ foreach net $tracks {
 }
 set bus_bottom [expr {-$index * $track_pitch}]
 
-# Row 1 holds the amplifier core next to the bus, so TAIL, MIRROR and
-# STAGE1 stay short. The quad's lower half starts it.
+# Row 1, next to the bus: the quad's lower half, the mirror halves side by
+# side in one orientation, the STAGE1 devices around CMILLER, then the
+# switches whose drains are quiet nodes. The amplifier sits left of every
+# control riser, so the control tracks never pass under it.
 set row1 3.0
 set x 0.0
+set bar_reach $quad_reach
 foreach {name unit nets} {
     PAIR_DUMMY1 MPAIRN {TAIL TAIL TAIL TAIL}
     MPAIRP_B    MPAIRP {}
     MPAIRN_B    MPAIRN {}
     PAIR_DUMMY2 MPAIRN {TAIL TAIL TAIL TAIL}
 } {
-    set x [expr {[mos $name $x $row1 $unit $nets] + $gap}]
+    set x [expr {[mos $name $x $row1 $unit $nets] + $quad_gap}]
 }
+set bar_reach 1.8
 set row1_top [lindex [extent mpairn_b] 3]
-
-# The SENSE switches, then the mirror halves side by side in one
-# orientation. The output pair follows, and MSOURCE leaves room above it
-# for the risers of the small switches.
-foreach name {MJOIN1 MJOIN2 MMIRD MMIRO MSINK MSOURCE} {
+foreach name {MMIRD MMIRO MSINK} {
     set x [expr {[mos $name $x $row1] + $gap}]
 }
+foreach name {CMILLER CZERO} {
+    set x [expr {[mim $name $x [expr {$row1 + 1.7}]] + $gap}]
+}
+foreach name {MCLAMP MHOLD MJOIN1 MJOIN2 MPULLUP MGATEOFF} {
+    set x [expr {[mos $name $x $row1] + $gap}]
+    set row1_top [expr {max($row1_top, [lindex [extent [string tolower $name]] 3])}]
+}
+set row1_top [expr {max($row1_top, [lindex [extent czero] 3] + 1.1)}]
 
 # Row 2: the quad's upper half, crossed against the lower one, then the
-# bias, whose long bars leave room for the risers of row 1, and the small
-# switches over MSOURCE
+# tail and bias beside it, MSOURCE, and the inverters and feet, which
+# lie right of the switches of row 1
 set row2 [expr {$row1_top + $gap}]
 set x 0.0
+set bar_reach $quad_reach
 foreach {name unit nets} {
     PAIR_DUMMY3 MPAIRN {TAIL TAIL TAIL TAIL}
     MPAIRN_A    MPAIRN {}
     MPAIRP_A    MPAIRP {}
     PAIR_DUMMY4 MPAIRN {TAIL TAIL TAIL TAIL}
 } {
-    set x [expr {[mos $name $x $row2 $unit $nets] + $gap}]
+    set x [expr {[mos $name $x $row2 $unit $nets] + $quad_gap}]
 }
+set bar_reach 1.8
 set row2_top [lindex [extent mpairn_a] 3]
-foreach name {MTAIL MDIODE MGATEOFF MHOLD MCLAMP MPULLUP MINVP MINVN MINV2P MINV2N
-              MTIE MFOOT MWFOOT MATTSW} {
+foreach name {MTAIL MDIODE MSOURCE MINVP MINVN MINV2P MINV2N MTIE MATTSW MFOOT MWFOOT} {
     set x [expr {[mos $name $x $row2] + $gap}]
     set row2_top [expr {max($row2_top, [lindex [extent [string tolower $name]] 3])}]
 }
 
-# MIM row farthest from the bus, since no riser may cross a MIM. CATT sits
-# over the pair, where SENSE starts, and CMILLER over MSINK.
+# MIM row on top, since no riser may cross a MIM. CATT sits over the pair,
+# where SENSE starts, and CGATE over MSOURCE.
 set row3 [expr {$row2_top + 2 * $gap}]
 set x 0.0
-foreach name {CATT1 CATT2 CMILLER CZERO CN1 CN2 CGATE} {
+foreach name {CATT1 CATT2 CGATE CN1 CN2} {
     set x [expr {[mim $name $x $row3] + $gap}]
 }
 
-# Resistor rows under the bus, each interdigitated with a dummy at each end.
-# They start past the quad, whose risers fill the bus above it.
-# The lower unit sits inside the row and its tap faces the bus, so SENSE,
-# FEEDBACK and WARM_TAP stay short.
-set row4 [expr {$bus_bottom - $gap}]
-set x [lindex [extent pair_dummy2] 2]
+# Attenuator under the bus, its units lying along x and interdigitated with
+# a dummy at each end. SENSE leaves at the left end, under the pair.
+set y [expr {$bus_bottom - $gap}]
+set x [expr {$stub + 1.0}]
+foreach name {DUMMY_ATT1 RATT1 RATT2 RATT4 RATT3 DUMMY_ATT2} {
+    set nets [expr {[string match DUMMY* $name] ? {RATT1 VSS VSS} : ""}]
+    set y [expr {[strip $name $x $y $nets] - $res_gap}]
+}
+set attenuator_right [lindex [extent dummy_att2] 2]
+
+# Ratio and warm-up rows under the attenuator, each interdigitated with a
+# dummy at each end. The lower unit sits inside the row and its tap faces
+# the bus, so FEEDBACK and WARM_TAP stay short.
+set row4 [expr {$y - $gap}]
+set x [expr {$stub + 8.0}]
 foreach {row order} {
-    ATT    {RATT1 RATT2 RATT4 RATT3}
     RATIO  {RRATIO1 RRATIO2 RRATIO4 RRATIO3}
     WARM   {RWARM1 RWARM2 RWARM4 RWARM3}
 } {
