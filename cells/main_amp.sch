@@ -138,12 +138,12 @@ C {lab_pin.sym} 1620 500 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 1620 530 0 1 {name=l73 lab=VSS}
 T {cuts M6 with MSW, so N1 can keep its\nvoltage in power-down; 12 mV at 306 uA} 1500 560 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MSWOFF L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 500 0 0 {name=MSWOFF L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 500 0 0 {name=l74 lab=ENB}
 C {lab_pin.sym} 1920 470 0 1 {name=l75 lab=VSW}
 C {lab_pin.sym} 1920 500 0 1 {name=l76 lab=VSS}
 C {lab_pin.sym} 1920 530 0 1 {name=l77 lab=VSS}
-T {empties VSW at power-down, which would\notherwise drain through M7 into the line} 1800 560 0 0 0.2 0.2 {}
+T {holds VSW at 0 V in power-down; weak, so VSW\ndrains partly through M7 into the line at PD entry\nand offsets the charge M6 takes while VSSW rises} 1800 560 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=MI3 L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 500 0 0 {name=l100 lab=ENB}

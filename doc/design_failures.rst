@@ -137,3 +137,106 @@ in the sequencer's own benches and flow, and the model's in its testbench.
      - Its testbench set PD high by a variable initialiser, which raises no
        event, so the sequencer was never reset.
      - PD is driven high at the start of the testbench.
+
+1.5 Power-down entry and wake
+-----------------------------
+
+The failures below were met while the power-down entry and wake transients
+were repaired. They were found in the rewake and whole benches on the
+schematic at tt, and at ff_hot where named, in runs made during design and
+not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the converter amplifier warmed behind the tie from EN_MAIN, OUT
+       sat at 0.27 V when EN_NIC rose, and the step at EN_NIC was 531 mV.
+     - The tap join held both inputs of the warmed amplifier equal, so its
+       output current was set by offsets alone and flowed through the tie
+       into OUT against the main amplifier's 120 uA.
+     - The tie is on in power-down only. A warm-up divider on OUT, a copy of
+       the feedback ratio, holds SENSE at OUT / 4 from EN_MAIN, so the
+       amplifier runs closed-loop with NLOAD following OUT. The step at
+       EN_NIC fell to 0.5 mV.
+   * - Holding STAGE1 on the mirror diode during warm-up still left a kick
+       of 100 mV at EN_NIC.
+     - The tie carried the difference between MSOURCE and MSINK and the
+       ratio's 19 uA, about 57 uA, which moved to the main amplifier when the
+       tie opened.
+     - Dropped in favour of the warm-up divider above.
+   * - A PMOS bypass of RGATE left the output source's gate 0.15 V high for
+       200 ns.
+     - A PMOS pass device with its channel near 0.8 V is close to its
+       threshold.
+     - Dropped. With the warm-up divider the amplifier starts in closed loop
+       and RGATE delays the source as before.
+   * - At power-down entry OUT fell by 52 mV to 63 mV.
+     - MHOLD turned MSINK off within 2 ns while the output source's gate
+       returned through RGATE, and the main amplifier's N1 pull-down moved
+       1.2 pC through the Miller capacitor into the line.
+     - MGATEOFF (24 um) pulls the source gate up, MHOLD stays at minimum
+       size so the sink turns off no sooner, and N1 is no longer pulled down
+       in power-down. M6 is cut by a footer instead.
+   * - A wake from a line at 0 V overshot by 185 mV, and by 270 mV once the
+       converter was warmed from EN_MAIN.
+     - The 120 uA output source could not supply C_line I_tail / Cc (about
+       210 uA), so M6 cut off during the slew and N1 fell to 0 V.
+     - M7 carries 306 uA and N1 is preset to its operating voltage while the
+       bias runs, so the slew stays under Miller control. The overshoot fell
+       to 10 mV at tt and 32 mV at ff_hot.
+   * - After the footer was added, OUT still rose by 28 mV at power-down
+       entry.
+     - The charge on the switched rail VSW drained through M7 into the line
+       after MSW opened.
+     - MSWOFF empties VSW at power-down, and the footer is driven one
+       inverter after MSW. The step is 30 mV at tt and 37 mV at ff_hot, now
+       in the falling direction.
+   * - A preset with the replica at the density of the old output stage
+       started M6 at twice the current of M7, and OUT dipped by 25 mV at
+       EN_MAIN.
+     - The replica was fed 25 uA into one M6 finger.
+     - The replica is a 10 uA copy of the bias diode into 6.7 um, the
+       density of M7's current in M6.
+   * - With MSWOFF at 8 um, OUT fell by 28 mV at power-down entry at tt and
+       by 46 mV at ss_low_hot, and the re-wake after a 300 ns pulse reached
+       63.6 mV at ss_low_hot (make crossings, converter core extracted).
+     - When the footer opens, M6 keeps conducting until VSSW has risen about
+       0.3 V, and that charge comes from the line. The strong MSWOFF emptied
+       VSW to ground before its charge could pass through M7 into the line
+       and offset it.
+     - MSWOFF is 0.42/1 um: it still holds VSW at 0 V in power-down, but lets
+       VSW drain partly through M7 at entry. The entry step is 23 mV at tt
+       and 37 mV at ss_low_hot, and the 300 ns re-wake 41 mV at tt and
+       58 mV at ss_low_hot.
+   * - Tying N1 to OUT in power-down, with a 100 uA replica and a preset
+       released by a slow inverter, raised the 300 ns re-wake to 70 mV at
+       ff_hot.
+     - The largest excursion at a re-wake comes from the sag of NLOAD after
+       EN_MAIN, coupled to OUT through C_N, and from the step at power-down
+       entry, which the tie did not touch.
+     - Dropped. The circuit keeps the 10 uA replica preset.
+
+1.6 Converter core layout
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - In the first drawn core the control nets NIC_OFF and EN_MAIN coupled
+       into STAGE1, the converter amplifier's high-impedance node, in the
+       extracted netlist.
+     - Control risers crossed the amplifier's rows on their way to the
+       switches, in a cell of 177 x 305 um.
+     - Control tracks run beside the device rows under a VDD shield and the
+       control devices sit beside the amplifier, so no control riser crosses
+       an amplifier node. The largest control coupling into a quiet node is
+       1.2 fF (EN_MAIN to the output source's gate), read from the extracted
+       netlist, and the cell is 221 x 181 um.

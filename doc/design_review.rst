@@ -87,16 +87,16 @@ and the run that covers it.
        time at ss_cold is recorded.
      - CI wall time, printed by .ci/run
    * - 9
-     - The binding rows are judged on the schematic ald_core, while the
+     - The binding rows were judged on the schematic ald_core, while the
        specification holds them with the converter core extracted. Layout
-       capacitance at the attenuator tap (0.3 pF) lowers the cancellation from
-       9.9 pF to 8.2 pF and costs the main loop about 3 deg, which no row on
-       the schematic sees.
+       capacitance at the attenuator tap (0.3 pF) was estimated to lower the
+       cancellation from 9.9 pF to 8.2 pF and to cost the main loop about
+       3 deg, which no row on the schematic sees.
      - high
-     - Open. The converter core is not drawn yet. When it is, loop, nic_loop,
-       settle, whole and pd are to run with the extracted core inside ald_core
-       and line_driver at every corner.
-     - not built yet; listed in signoff/pending
+     - Closed. The converter core is drawn, and every bench of the sign-off
+       run simulates its extracted netlist at every corner, mismatch rows
+       included.
+     - signoff run of both configurations, every row
    * - 10
      - A signed sum of the power-down currents cancels supply current that
        leaks out through OUT into the line holder, so a 1.4 uA supply current
@@ -113,7 +113,7 @@ The first cut changed the plan in the places listed below. No independent
 review of these changes has been held yet. The figures in the reasons come
 from block simulations of the schematic made during design, which were not
 kept as benches. Each change is covered by the rows named, which the sign-off
-run measures on the schematic.
+run now measures with the converter core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,132 @@ run measures on the schematic.
        standard-threshold switch.
      - LVT output devices leak about 5 nA/um at ff_hot.
      - row ipd
+
+3. Review of the first landed circuit
+=====================================
+
+The landed schematics, benches and typical waveforms were read again by a
+reviewer with no part in the design, and stress cases were simulated at the
+four corners. Its findings are listed below with the repair made on the
+schematic and the run that covers each one. The figures before and after
+each repair are given in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Charge dump at power-down entry. With the line floating, OUT stepped
+       from 0.600 V to 0.718 V within 20 ns at tt and to 0.925 V at ff_hot,
+       because the converter's output source gate returned through 50 kohm.
+     - high
+     - MGATEOFF pulls the source gate to VDD while EN_MAIN is low. The main
+       amplifier's M6 is cut by a footer with MSW instead of pulling N1 low,
+       and MSWOFF empties VSW.
+     - rewake bench, rows pd_entry_out and pd_entry_far, every corner
+   * - 12
+     - Wake overshoot of +185 mV on a fresh wake, and up to +506 mV on a
+       re-wake after a 300 ns power-down pulse at ff_hot.
+     - high
+     - M7 carries 306 uA, above C_line I_tail / Cc, so the slew stays under
+       Miller control. N1 floats in power-down and is preset to a replica of
+       its operating voltage while the bias runs.
+     - rewake bench, rows wake_over, rewake_long, rewake_short and
+       rewake_held at OUT and the far end, every corner
+   * - 13
+     - The converter's start kicked OUT by about 17 mV at EN_NIC, outside the
+       6 mV band.
+     - medium
+     - The converter amplifier wakes with EN_MAIN in closed loop, with SENSE
+       held at OUT / 4 by a warm-up divider. EN_NIC only opens that join.
+     - whole bench, row nic_start, every corner
+   * - 14
+     - Settling was measured against 0.6 V, so about one mismatch sample in
+       eight never settled under an untrimmed offset.
+     - high
+     - The band is 1% of the step about the far end's own final value.
+       Accuracy stays with the offset and function rows.
+     - tests/test_measures.py (offset cases); make mismatch, settle at every
+       corner
+   * - 15
+     - The bottom plates of the attenuator's bypass capacitors sat on the
+       150 kohm tap SENSE.
+     - low
+     - Their bottom plates are on OUT. The C_N units take theirs on NLOAD.
+     - nic_alone bench on the extracted core, row cancel_core
+   * - 16
+     - A 20 ns PD pulse starts a full re-wake.
+     - low
+     - No filter is added. PD is asynchronous and clears the enables at
+       once, and the re-wake after a 20 ns pulse is clean.
+     - rewake bench, rows rewake_short_out and rewake_short_far
+
+4. Review of the repairs
+========================
+
+The repairs of section 3 were read once, before they landed, by a reviewer
+with no part in them, given the specification and the changed schematics and
+benches. It ran its own stress decks on the schematic at the four corners;
+those decks were not kept. Its findings and what became of each are below.
+The figures after the fix come from the rewake bench of the sign-off
+configuration with the converter core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - The footer of M6 kicks OUT at EN_MAIN. VSSW rises to about 0.43 V
+       while the footer is off during the preset, and when the footer pulls it
+       down N1 is coupled down by about 0.11 V. With the line held at 0.6 V
+       until just before EN_MAIN, OUT moved by +68 mV at ff_hot in the
+       reviewer's deck.
+     - medium
+     - No change to the circuit. The case became a bench case: the far end
+       is held at 0.6 V through a power-down and let go 20 ns before
+       EN_MAIN. It gives 50.0 mV at OUT at ff_hot, within the 60 mV of the
+       wake rows. A clamp of VSSW during the preset was not tried.
+     - rewake bench, rows rewake_held_out and rewake_held_far, every corner
+   * - 18
+     - In a long power-down N1 floats and leaks towards 0 V (0.137 V after
+       300 us at ff_hot). The preset at EN_BIAS then lifts a held or
+       released line by 40 mV to 50 mV through Cc, and by up to 115 mV
+       together with case 17.
+     - medium
+     - Open. Tying N1 to OUT in power-down, tried together with a stiffer
+       replica, made the 300 ns re-wake worse (70 mV at ff_hot) and was
+       dropped. No bench simulates a power-down of 300 us, because its
+       transient costs more than the sign-off run can spend.
+     - none; listed as a limitation in the README
+   * - 19
+     - The rewake bench was blind: a 1 Mohm bleed and a measure of overshoot
+       alone hid dips and slow drifts.
+     - low
+     - The bleed is 100 Mohm, every re-wake is measured as the largest
+       excursion either way from the settled value, and the held-line case
+       was added.
+     - rewake bench, every corner
+   * - 20
+     - The warm-up divider stays on while the converter runs, because its
+       foot MWFOOT is driven by EN_MAIN alone. It draws about 20 uA from OUT
+       at ff_hot in the reviewer's deck.
+     - low
+     - Open. A foot that is on only between EN_MAIN and EN_NIC needs a
+       second series device and a change to the drawn core. The current is
+       inside the supply-current row, which is judged at tt.
+     - row idd at tt; listed as a limitation in the README
+
+The reviewer also checked, and found sound, the two loops in the warm-up
+state (main loop 69 deg and converter loop 72 deg at ff_hot), the headroom of
+the converter amplifier while NLOAD sags after EN_MAIN (to 0.29 V at ff_hot),
+power-down pulses at any instant of the wake, and the power-down current.
