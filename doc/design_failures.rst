@@ -137,6 +137,15 @@ in the sequencer's own benches and flow, and the model's in its testbench.
      - Its testbench set PD high by a variable initialiser, which raises no
        event, so the sequencer was never reset.
      - PD is driven high at the start of the testbench.
+   * - model_settle was 17.5% off at ff_hot once the converter core ran
+       extracted.
+     - The model measured OUT after a step of the reference, while the
+       settle bench measures the far end after a 5 ns edge: the model had
+       neither the line's lag nor the edge.
+     - The far end follows OUT through one lag of the line's Elmore delay,
+       R C / 2, and the model's reference has the settle bench's 5 ns edge.
+       Worst error 7.4% at ss_hot over tt, ss_cold, ss_hot and ff_hot
+       (signoff sim, model bench, extracted converter core).
 
 1.5 Power-down entry and wake
 -----------------------------

@@ -9,12 +9,15 @@ module line_driver_model #(
     parameter real PM_DEG        = 65.0,    // main-loop phase margin
     parameter real SLEW_V_PER_US = 20.0,    // output slew rate into the line
     parameter real BIAS_NS       = 150.0,   // en_bias to bias current settled
+    parameter real LINE_R_OHM    = 300.0,   // line resistance, specification
+    parameter real LINE_C_F      = 20.0e-12,// line capacitance, specification
     parameter real STEP_NS       = 0.1      // integration step
 ) (
     input  logic pd,
     input  logic clk,
     input  real  vref,
     output real  out,
+    output real  far,
     output logic rdy
 );
 
@@ -46,6 +49,9 @@ module line_driver_model #(
   localparam real ZETA  = POLE / (2.0 * WN);
   localparam real SLEW  = SLEW_V_PER_US * 1.0e6;
   localparam real DT    = STEP_NS * 1.0e-9;
+  // The far end follows OUT through the distributed line. Its Elmore delay,
+  // R C / 2, is taken as one first-order lag.
+  localparam real TAU_LINE = LINE_R_OHM * LINE_C_F / 2.0;
 
   real rate;
   real accel;
@@ -53,6 +59,7 @@ module line_driver_model #(
 
   initial begin
     out        = 0.0;
+    far        = 0.0;
     rate       = 0.0;
     bias_since = -1.0;
   end
@@ -72,6 +79,7 @@ module line_driver_model #(
     end else begin
       rate = 0.0;
     end
+    far = far + (out - far) * (1.0 - $exp(-DT / TAU_LINE));
   end
 
 endmodule

@@ -10,23 +10,30 @@ module model_tb;
   parameter real PM_DEG        = 65.0;
   parameter real SLEW_V_PER_US = 20.0;
   parameter real BIAS_NS       = 150.0;
+  parameter real LINE_R_OHM    = 300.0;
+  parameter real LINE_C_F      = 20.0e-12;
+  parameter real EDGE_NS       = 5.0;     // reference edge, as in the settle bench
 
   logic pd;
   logic clk = 1'b0;
   real  vref = 0.4;
   real  out;
+  real  far;
   logic rdy;
 
   line_driver_model #(
       .UGB_HZ       (UGB_HZ),
       .PM_DEG       (PM_DEG),
       .SLEW_V_PER_US(SLEW_V_PER_US),
-      .BIAS_NS      (BIAS_NS)
+      .BIAS_NS      (BIAS_NS),
+      .LINE_R_OHM   (LINE_R_OHM),
+      .LINE_C_F     (LINE_C_F)
   ) model (
       .pd  (pd),
       .clk (clk),
       .vref(vref),
       .out (out),
+      .far (far),
       .rdy (rdy)
   );
 
@@ -42,7 +49,7 @@ module model_tb;
   logic watching = 1'b0;
 
   always #(0.1) begin
-    if (watching && ((out - target > tolerance) || (target - out > tolerance)))
+    if (watching && ((far - target > tolerance) || (target - far > tolerance)))
       last_out_of_band = $realtime;
   end
 
@@ -66,8 +73,10 @@ module model_tb;
     tolerance = 0.002;
     step_at   = $realtime;
     last_out_of_band = step_at;
-    vref = 0.6;
     watching = 1'b1;
+    // linear edge of EDGE_NS in 0.1 ns steps
+    for (int k = 1; k <= $rtoi(EDGE_NS * 10.0); k++) #0.1 vref = 0.4 + 0.2 * k / (EDGE_NS * 10.0);
+    vref = 0.6;
     #1000;
     $display("model_settle_ns = %.3f", last_out_of_band - step_at);
     $finish;

@@ -46,7 +46,7 @@ def second_order_settle_ns(ugb_hz, pm_deg, band=0.01):
 
 @pytest.mark.parametrize("ugb_hz, pm_deg", [(9e6, 65.0), (4.5e6, 65.0), (9e6, 45.0)])
 def test_model_settles_as_second_order(tmp_path, ugb_hz, pm_deg):
-    figures = run_model(tmp_path, UGB_HZ=ugb_hz, PM_DEG=pm_deg, SLEW_V_PER_US=1000.0)
+    figures = run_model(tmp_path, UGB_HZ=ugb_hz, PM_DEG=pm_deg, SLEW_V_PER_US=1000.0, EDGE_NS=0.0, LINE_C_F=1e-18)
     expected = second_order_settle_ns(ugb_hz, pm_deg)
     assert figures["model_settle_ns"] == pytest.approx(expected, rel=0.02, abs=0.5)
 
@@ -72,3 +72,34 @@ def test_fit_fails_without_transistor_figures(tmp_path):
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
     assert "settle_error_pct" not in done.stdout
+
+
+def loop_and_line_settle_ns(ugb_hz, pm_deg, tau_line, band=0.01):
+    """1% settling at the far end: the two-pole loop followed by one lag, by RK4 at 1 ps."""
+    crossover = 2 * math.pi * ugb_hz
+    pole = crossover * math.tan(math.radians(pm_deg))
+    gain = crossover * math.sqrt(1 + (crossover / pole) ** 2)
+
+    def slope(state):
+        out, rate, far = state
+        return (rate, gain * pole * (1 - out) - pole * rate, (out - far) / tau_line)
+
+    state, step, last = (0.0, 0.0, 0.0), 1e-12, 0.0
+    for index in range(1, 1000000):
+        k1 = slope(state)
+        k2 = slope([x + step / 2 * k for x, k in zip(state, k1)])
+        k3 = slope([x + step / 2 * k for x, k in zip(state, k2)])
+        k4 = slope([x + step * k for x, k in zip(state, k3)])
+        state = [x + step / 6 * (a + 2 * b + 2 * c + d) for x, a, b, c, d in zip(state, k1, k2, k3, k4)]
+        if abs(state[2] - 1) > band:
+            last = index * step
+    return last * 1e9
+
+
+def test_far_end_lags_by_half_the_line_rc(tmp_path):
+    # A 2 kohm, 20 pF line adds a lag of R C / 2 = 20 ns at the far end,
+    # where the settling is measured; a lag of R C would settle about 2x later.
+    figures = run_model(tmp_path, UGB_HZ=10e6, PM_DEG=85.0, SLEW_V_PER_US=1000.0, EDGE_NS=0.0,
+                        LINE_R_OHM=2000.0, LINE_C_F=20e-12)
+    expected = loop_and_line_settle_ns(10e6, 85.0, 20e-9)
+    assert figures["model_settle_ns"] == pytest.approx(expected, rel=0.02)
