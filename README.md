@@ -31,73 +31,205 @@ NLOAD.
 
 ## 2. Results
 
-The table below gives every row of the specification as measured by
-`signoff run signoff/line_driver.toml` on this revision. Every analog figure
-comes from the schematic netlists (xschem, with junction areas and estimated
-wire loads) simulated in ngspice. No layout has been drawn or extracted yet.
+The tables below give every row of the specification and every row of the
+project's own, as measured by `signoff run signoff/line_driver.toml` (run by
+`make test`) on this revision. All analog figures come from ngspice with the
+converter core `nic_core` **extracted** from its Magic layout (device
+parasitics and wire capacitance, `parasitics = "c"`), and the other blocks
+from their schematic netlists (xschem, with junction areas and estimated wire
+loads). The sign-off command words its status as "met on the schematic",
+because bias_core, main_amp, seq_power and seq are not drawn. The column
+"Source" says "extracted core" for these figures.
+
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
 capacitors high), ss_hot (the same at 125 C) and ff_hot (ff, 1.98 V, 125 C,
-resistors and capacitors low). Samples are fixed-seed mismatch draws at tt.
+resistors and capacitors low). The mismatch rows draw fixed-seed samples at
+every one of the four corners.
 
 | Row | Limit | Worst | Where | Other corners | Source |
 |---|---|---|---|---|---|
-| Unity-gain bandwidth into the line | at least 6 MHz | 7.11 MHz | ss_cold | 7.65 MHz to 11.6 MHz | schematic |
-| Unity-gain bandwidth, stretch | at least 10 MHz | 7.11 MHz (missed) | ss_cold | 9.18 MHz at tt | schematic |
-| Main-loop phase margin | at least 55 deg | 61.0 deg | ff_hot | 67.8 deg to 73.8 deg | schematic |
-| Converter loop phase margin | at least 45 deg | 80.2 deg | ff_hot | up to 89.0 deg | schematic |
-| Cancelled capacitance at 5 MHz | 7 pF to 13 pF | 8.35 pF | ff_hot | 9.80 pF at tt, 11.1 pF at ss | schematic |
-| Cancelled capacitance, 10 samples | 7 pF to 13 pF | 9.74 pF | tt sample 6 | up to 9.90 pF | schematic |
-| Net load, lowest from 0.1 MHz to 100 MHz | at least 2 pF | 6.58 pF | ff_hot | up to 8.89 pF | schematic |
-| 1% settling, 0.4 V to 0.6 V step, far end | at most 400 ns | 84.0 ns | tt | 59.5 ns to 82.5 ns | schematic |
-| Wake from PD release to within 1% of 0.6 V | at most 2 us | 1.33 us | ss_cold | 1.15 us to 1.23 us | schematic |
-| Wake, 10 samples | at most 2 us | 1.24 us | tt sample 5 | from 1.21 us | schematic |
-| Far-end error after wake, tt | at most 6 mV | 0.086 mV | tt | | schematic |
-| Far-end error after wake | at most 6 mV | 0.43 mV | ff_hot | from 0.070 mV | schematic |
-| Power-down current at 125 C | at most 1 uA | 0.036 uA | ff_hot | from 0.005 uA | schematic |
-| Supply current at typical | at most 1.6 mA | 0.856 mA | tt | 1.41 mA at ff_hot | schematic |
-| Bias start-up to within 5% | at most 500 ns | 102 ns | ss_hot | from 80 ns | schematic |
-| Offset sigma, 30 samples, stretch | under 3 mV | 1.31 mV | tt | | schematic |
-| Model settling against transistors | at most 15% | 11.7% | tt | from 5.2% | model against schematic |
-| Sequencer bench failures | 0 | 0 | RTL | | Icarus and Verilator |
-| Sequencer setup slack, 5% derate | at least 0 | 4.99 ns | slow and fast Liberty | | routed netlist |
-| Sequencer hold slack, 5% derate | at least 0 | 0.155 ns | slow and fast Liberty | | routed netlist |
-| Sequencer routing violations | 0 | 0 | | | routed layout |
+| ugb: unity-gain bandwidth into the line | at least 6 MHz | 7.21 MHz | ss_cold | tt 9.57, ss_hot 7.86, ff_hot 12.41 MHz | extracted core |
+| ugb_stretch: the same, stretch | at least 10 MHz | 7.21 MHz (missed, stretch) | ss_cold | met only at ff_hot | extracted core |
+| pm: main-loop phase margin | at least 55 deg | 71.0 deg | ff_hot | tt 77.6, ss_cold 82.5, ss_hot 80.7 deg | extracted core |
+| nic_pm: converter loop phase margin | at least 45 deg | 63.0 deg | ff_hot | tt 63.2, ss_cold 64.1, ss_hot 69.0 deg | extracted core |
+| cancel: cancelled capacitance at 5 MHz | 7 pF to 13 pF | 8.35 pF | ff_hot | tt 9.82, ss_cold 11.12, ss_hot 10.99 pF | extracted core |
+| net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.09 pF | ff_hot | tt 8.76, ss_cold 8.76, ss_hot 8.88 pF | extracted core |
+| cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.32 pF | ff_hot sample 2 | 40 samples from 8.32 to 11.24 pF | extracted core |
+| settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 110.6 ns | ss_cold | tt 72.7, ss_hot 96.2, ff_hot 42.4 ns | extracted core |
+| wake: PD release to within 1% of 0.6 V | at most 2 us | 0.956 us | ss_cold | tt 0.846, ss_hot 0.848, ff_hot 0.762 us | extracted core |
+| wake_mismatch: 10 samples a corner | at most 2 us | 0.970 us | ss_cold sample 8 | 40 samples from 0.745 us | extracted core |
+| function_tt: far-end error after wake, tt | at most 6 mV | 0.088 mV | tt | | extracted core |
+| function: far-end error after wake | at most 6 mV | 0.354 mV | ff_hot | tt 0.088, ss_cold 0.050, ss_hot 0.061 mV | extracted core |
+| ipd: power-down current at 125 C | at most 1 uA | 0.101 uA | ff_hot | tt 0.023, ss_cold 0.0078, ss_hot 0.0078 uA | extracted core |
+| idd: supply current, awake, at typical | at most 1.6 mA | 1.05 mA | tt | judged at tt only | extracted core |
+| bias_start: bias start-up to within 5% | at most 500 ns | 102.8 ns | ss_hot | tt 88.0, ss_cold 100.7, ff_hot 80.1 ns | extracted core |
+| offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.35 mV | ss_cold | tt 1.31, ss_hot 1.28, ff_hot 1.26 mV | extracted core |
+| model_settle: model settling against transistors | at most 15% | 7.41% | ss_hot | tt 4.79, ss_cold 2.43, ff_hot 2.66% | model against extracted core |
+| seq_bench: sequencer bench failures | 0 | 0 | RTL | | Icarus and Verilator |
+| seq_setup: setup slack, 5% derate | at least 0 | 4.99 ns | slow and fast Liberty | | routed netlist |
+| seq_hold: hold slack, 5% derate | at least 0 | 0.155 ns | slow and fast Liberty | | routed netlist |
+| seq_route: routing violations | 0 | 0 | | | routed layout |
+
+The project's own rows, kept in `signoff/line_driver.toml` for the repairs of
+the power-down and wake transients, are judged by the same run at every
+corner. The rewake bench (`tb/rewake.spice`) releases PD at 0.2 us, pulses it
+for 300 ns at 2 us and for 20 ns at 4 us with the line charged and floating
+(100 Mohm to ground), then holds the far end at 0.6 V through a last
+power-down and lets it go 20 ns before EN_MAIN. A re-wake figure is the
+largest excursion either way from the settled value. All figures are in mV,
+with the converter core extracted.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| pd_entry_out: step on OUT at PD entry | at most 60 | 23.4 | 24.0 | 29.0 | 26.4 |
+| pd_entry_far: step at the far end at PD entry | at most 60 | 23.4 | 24.0 | 28.9 | 26.4 |
+| wake_over_out: overshoot on OUT, wake from 0 V | at most 60 | 9.1 | 3.5 | 7.4 | 31.5 |
+| wake_over_far: overshoot at the far end, wake from 0 V | at most 60 | 8.9 | 3.5 | 7.3 | 30.2 |
+| rewake_long_out: OUT, re-wake after 300 ns | at most 60 | 40.7 | 36.4 | 46.8 | 49.6 |
+| rewake_long_far: far end, re-wake after 300 ns | at most 60 | 29.4 | 29.1 | 37.3 | 33.8 |
+| rewake_short_out: OUT, re-wake after 20 ns | at most 60 | 39.4 | 35.4 | 45.6 | 48.3 |
+| rewake_short_far: far end, re-wake after 20 ns | at most 60 | 27.2 | 27.2 | 34.7 | 30.9 |
+| rewake_held_out: OUT, line held until EN_MAIN | at most 60 | 36.5 | 27.1 | 39.2 | 50.0 |
+| rewake_held_far: far end, line held until EN_MAIN | at most 60 | 35.3 | 26.3 | 38.1 | 47.7 |
+| nic_start: step on OUT after EN_NIC (whole bench) | at most 6 | 0.72 | 0.59 | 0.51 | 0.76 |
 
 The listed cases below are printed by the same run and judged by no row.
 
 | Case | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Phase margin with the converter clipped (deg) | 53.6 | 57.9 | 55.3 | 49.1 | loop |
-| Crossover with the converter clipped (MHz) | 7.83 | 6.06 | 6.36 | 9.98 | loop |
-| Settling of the falling 0.6 V to 0.4 V step (ns) | 102 | 129 | 123 | 103 | settle |
-| Step on OUT when the converter starts (mV) | 17.0 | 21.9 | 16.4 | 10.6 | whole |
-| Converter loop crossover (MHz) | 66.7 | 46.7 | 53.5 | 87.8 | nic_loop |
-| Output slew rate into the line (V/us) | 5.9 | 4.0 | 5.3 | 8.0 | settle |
+| Output slew rate into the line (V/us) | 5.91 | 3.61 | 5.11 | 8.68 | settle |
+| Converter core alone, cancelled capacitance (pF) | 9.82 | 11.16 | 10.99 | 8.37 | nic_alone, `signoff run signoff/nic_core.toml` |
 
-The step on OUT when the converter starts is larger than the 6 mV band, so the
-wake time ends when the output has settled again after EN_NIC, about 1.23 us
-after PD falls at tt.
+The same run gives SIGNOFF PASS with the three planted circuit faults caught:
+`main_miller_halved` (row pm), `main_preset_replica_wide` (row
+rewake_long_out) and `seq_short_state` (row seq_bench).
 
-The crossings of the specification's ranges that CI does not run were run
-once with `make crossings`, which uses the same benches on the schematic. They
-are ff at 1.98 V and -40 C (ff_cold), ff at 1.62 V and 125 C (ff_hot_low), and
-ss transistors with low resistors and capacitors at 1.62 V, cold and hot
-(ss_low_cold, ss_low_hot). The ff crossings use low resistors and capacitors.
-No row was missed there, as the following table shows.
+### 2.1 Repairs of the power-down and wake transients
+
+The first landed circuit had six faults in its power-down and wake
+transients; `doc/design_review.rst` (section 3) lists each with its fix. The
+figures before come from stress decks on the first landing's schematic,
+which were not kept; the figures after come from the sign-off run above,
+with the converter core extracted. All are in mV unless marked.
+
+| Repair | Figure | Before: tt / ss_cold / ss_hot / ff_hot | After: tt / ss_cold / ss_hot / ff_hot |
+|---|---|---|---|
+| 1. Charge dump at PD entry | step on OUT | 117.1 / 45.9 / 149.4 / 325.2 | 23.4 / 24.0 / 29.0 / 26.4 |
+| | step at the far end | 116.7 / 41.3 / 149.3 / 325.0 | 23.4 / 24.0 / 28.9 / 26.4 |
+| 2. Wake overshoot | fresh wake, OUT | 184.8 / 197.9 / 166.6 / 169.8 | 9.1 / 3.5 / 7.4 / 31.5 |
+| | fresh wake, far end | 182.9 / 196.9 / 165.3 / 166.6 | 8.9 / 3.5 / 7.3 / 30.2 |
+| | re-wake after 300 ns, OUT | 308.1 / 255.2 / 356.1 / 495.5 | 40.7 / 36.4 / 46.8 / 49.6 |
+| | re-wake after 300 ns, far end | 306.0 / 254.3 / 354.3 / 491.0 | 29.4 / 29.1 / 37.3 / 33.8 |
+| 3. Converter start | step on OUT after EN_NIC | 17.0 / 21.9 / 16.4 / 10.6 | 0.72 / 0.59 / 0.51 / 0.76 |
+| 4. Settling band about the far end's own value | settle, 10 samples a corner | never settled: 2 / 2 and 1 failed measure / 1 and 1 failed measure / 1 | all settled; worst 75.9 / 118.7 / 99.9 / 43.7 ns |
+| 5. Bypass plates of the attenuator on OUT | cancelled capacitance (pF) | 9.80 at tt, 8.35 at ff_hot, 11.1 at ss (first landing's schematic) | 9.82 / 11.12 / 10.99 / 8.35 (extracted core) |
+| 6. Short PD pulses | re-wake after 20 ns, OUT | 315.1 / 259.8 / 364.6 / 505.3 | 39.4 / 35.4 / 45.6 / 48.3 |
+| | re-wake after 20 ns, far end | 313.0 / 258.8 / 362.8 / 500.9 | 27.2 / 27.2 / 34.7 / 30.9 |
+
+The before and after of repair 5 are not a like-for-like pair: the first is
+the schematic with estimated wire loads, the second the extracted core, which
+carries the other changes of the repairs too. The gain of moving the plates
+alone was not simulated.
+
+Short PD pulses are not filtered. PD acts asynchronously: it clears EN_BIAS,
+EN_MAIN and EN_NIC at once, however short it is, and its release starts a
+full wake of about 0.85 us at tt. The rewake bench shows that the re-wake
+after a 20 ns pulse stays within 48.3 mV at OUT and 34.7 mV at the far end
+over the four corners. By the sequencer's logic RDY falls with the pulse and
+rises again only when the sequencer has stepped through its states once more;
+the rewake bench does not record RDY.
+
+### 2.2 The drawn converter core
+
+![Converter core layout](doc/nic_core_layout.png)
+
+`layout/nic_core.tcl` draws `nic_core` in Magic from the kit's device
+generators (`make layout`), and `doc/nic_core_layout.py` renders the picture
+above from the GDS with the klayout module of `$PYTHON_EXE`. The cell is
+221 um by 181 um (40109 um2). The labels mark the matched groups: the four
+feedback-ratio units (the ratio row, with a dummy at each end), the four
+attenuator units (one row, laid horizontally), the input pair as a
+common-centroid quad with dummies, the mirror pair MMIRD and MMIRO side by
+side, the two C_N units side by side with their bottom plates on NOUT, and
+the attenuator's bypass capacitors with their bottom plates on OUT.
+
+`signoff run signoff/nic_core.toml` gives SIGNOFF PASS on this revision: DRC
+with KLayout and Magic, LVS with Netgen against the schematic without wire
+loads, extraction, and the row cancel_core of the bench nic_alone
+(`tb/nic_alone.spice`, the core alone with its bias and enables driven
+through source impedances), 9.82 / 11.16 / 10.99 / 8.37 pF at tt / ss_cold /
+ss_hot / ff_hot against 7 pF to 13 pF. Its planted layout fault,
+`nic_layout_ratio_unit_short`, draws the lowest unit of the feedback ratio
+at half its length in the layout script, which LVS does not see, and is
+caught by cancel_core.
+
+### 2.3 Mismatch and corner crossings, outside CI
+
+`make mismatch` runs the settle, nic_loop and loop benches with 10
+fixed-seed samples at each of the four corners, with the converter core
+extracted. It was run once on this revision. Worst sample of each row per
+corner:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| settle_mismatch (ns) | at most 400 | 75.9 | 118.7 | 99.9 | 43.7 |
+| ugb_mismatch (MHz) | at least 6 | 9.17 | 6.67 | 7.55 | 12.12 |
+| ugb_stretch_mismatch (MHz) | at least 10 | 9.17 (missed) | 6.67 (missed) | 7.55 (missed) | 12.12 |
+| pm_mismatch (deg) | at least 55 | 76.98 | 81.64 | 80.19 | 70.60 |
+| nic_pm_mismatch (deg) | at least 45 | 59.40 | 60.15 | 66.72 | 59.59 |
+
+The stretch bandwidth of 10 MHz is missed by 29 of the 40 samples: all those
+at ss_cold and ss_hot and nine of the ten at tt. The binding 6 MHz holds with
+0.67 MHz to spare. The offset sigma under mismatch (30 samples a
+corner) is a row of the sign-off run itself, in the table above.
+
+`make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
+offset, whole, pd and rewake benches at the crossings of the specification's
+ranges that CI does not run, with the converter core extracted and no
+mismatch. They are ff at 1.98 V and -40 C (ff_cold), ff at 1.62 V and 125 C
+(ff_hot_low), both with low resistors and capacitors, and ss transistors with
+low resistors and capacitors at 1.62 V, cold and hot (ss_low_cold,
+ss_low_hot). It was run once on this revision. No row is missed there except
+the stretch bandwidth, which is met at all four.
 
 | Figure | ff_cold | ff_hot_low | ss_low_cold | ss_low_hot |
 |---|---|---|---|---|
-| Unity-gain bandwidth (MHz) | 11.7 | 10.9 | 11.3 | 11.9 |
-| Main-loop phase margin (deg) | 64.3 | 60.5 | 64.1 | 60.2 |
-| Phase margin, converter clipped (deg) | 51.4 | 48.7 | 50.9 | 47.5 |
-| Converter loop phase margin (deg) | 74.5 | 80.0 | 70.0 | 75.3 |
-| Cancelled capacitance (pF) | 8.58 | 8.33 | 8.68 | 8.59 |
-| Lowest net load (pF) | 6.42 | 6.93 | 6.37 | 6.30 |
-| 1% settling, rising step (ns) | 75.3 | 75.5 | 78.3 | 70.4 |
-| Bias start-up (ns) | 67.7 | 83.2 | 89.6 | 84.7 |
-| Wake (us) | 1.22 | 1.15 | 1.21 | 1.14 |
-| Far-end error after wake (mV) | 0.080 | 0.35 | 0.025 | 0.20 |
-| Supply current (mA) | 0.89 | 1.26 | 0.86 | 1.38 |
+| Unity-gain bandwidth (MHz) | 12.37 | 11.60 | 11.96 | 12.71 |
+| Main-loop phase margin (deg) | 74.0 | 70.5 | 73.5 | 70.2 |
+| Converter loop phase margin (deg) | 57.8 | 63.8 | 53.4 | 57.6 |
+| Cancelled capacitance (pF) | 8.62 | 8.33 | 8.74 | 8.62 |
+| Lowest net load (pF) | 6.98 | 7.58 | 6.98 | 6.75 |
+| 1% settling, rising step (ns) | 50.1 | 44.2 | 51.0 | 40.2 |
+| Bias start-up (ns) | 75.3 | 82.2 | 89.5 | 84.6 |
+| Offset, no mismatch (mV) | 0.085 | -0.095 | 0.203 | 0.042 |
+| Wake (us) | 0.835 | 0.769 | 0.833 | 0.767 |
+| Far-end error after wake (mV) | 0.096 | 0.278 | 0.021 | 0.139 |
+| Supply current (mA) | 1.10 | 1.55 | 1.05 | 1.69 |
+| Power-down current (uA) | 0.0012 | 0.089 | 0.0006 | 0.0078 |
+| Step on OUT after EN_NIC (mV) | 0.88 | 0.51 | 0.60 | 0.61 |
+| Step on OUT at PD entry (mV) | 20.1 | 28.2 | 31.7 | 36.5 |
+| Overshoot on OUT, fresh wake (mV) | 13.1 | 32.9 | 13.3 | 28.8 |
+| OUT, re-wake after 300 ns (mV) | 37.6 | 50.5 | 44.5 | 57.7 |
+| Far end, re-wake after 300 ns (mV) | 24.6 | 36.6 | 35.1 | 45.8 |
+| OUT, re-wake after 20 ns (mV) | 36.3 | 49.3 | 43.6 | 56.4 |
+| OUT, line held until EN_MAIN (mV) | 38.4 | 50.1 | 41.5 | 59.5 |
+| Far end, line held until EN_MAIN (mV) | 36.6 | 48.1 | 39.9 | 57.1 |
+
+The held-line case at ss_low_hot, 59.5 mV at OUT, is within its 60 mV limit
+by 0.5 mV only.
+
+### 2.4 The real-number model
+
+`model/line_driver_model.sv` is a two-pole loop with a slew limit, a bias
+delay and a first-order lag of the line's Elmore delay, R C / 2, to the far
+end. The model bench fits its parameters to block simulations at the same
+corner and drives it with the settle bench's 5 ns reference edge. In the
+sign-off run above its 1% settling time is off from the transistors' (with
+the converter core extracted) by 4.79% at tt, 2.43% at ss_cold, 7.41% at
+ss_hot and 2.66% at ff_hot, against a limit of 15%. The model's wake time is
+printed as a figure of the model bench (0.772 / 0.846 / 0.797 / 0.730 us at
+tt / ss_cold / ss_hot / ff_hot); it is not yet compared with the whole
+bench's wake time by any row.
 
 ## 3. Use
 
@@ -111,53 +243,61 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and the synthesised sequencer, then simulates the whole macro with its sequencer at typical and prints its figures |
-| `make test` | builds everything, runs the project's own tests, runs `signoff run signoff/line_driver.toml`, and prints the open items |
+| `make sim` | builds the netlists, the drawn converter core and the synthesised sequencer, then simulates the whole macro with its sequencer at typical and prints its figures |
+| `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/nic_core.toml` and `signoff/line_driver.toml`, and prints the open items |
 
-CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
-`make crossings` runs the benches at the corner crossings above, outside CI.
+CI runs `.ci/run`, which calls `make test` and prints the run's wall time,
+about 16 minutes on this two-core machine. `make mismatch` and
+`make crossings` run the benches of section 2.3, outside CI. `make layout`
+draws the converter core into `build/layout/`.
 
 ## 4. Sign-off
 
-`signoff run signoff/line_driver.toml` judges every row above at every corner.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that all that failed is on the open-item list, and is not a
-sign-off. The rows and corners come from `signoff/line_driver.limits.toml`,
-which is kept equal to the locked copy and never edited here.
+`signoff run` judges every row above at every corner, on both
+configurations. Its last line is the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that all that failed is on the open-item list,
+and is not a sign-off. The rows and corners come from
+`signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
+are kept equal to the locked copies and never edited here.
 
-The open items are kept in `signoff/pending` and printed by every test run.
-The converter core is not drawn yet, so no row has been run with it
-extracted, although the specification holds the binding rows there. That
-item, the planted layout fault, the datasheet and a sequencer bench around
-the real-number model stand in the list.
+On this revision both configurations give SIGNOFF PASS. The open items are
+kept in `signoff/pending` and printed by every test run: the datasheet, and a
+sequencer bench around the real-number model. `signoff run --release` has
+not been run.
 
 ## 5. Limitations of this revision
 
-The first cut has the limitations listed below.
-
-- The binding rows are judged on the schematic. The converter core is not drawn, so nothing has been simulated extracted.
-- The power-down bench was not run at the crossings, and no crossing was run with mismatch.
-- The bias currents follow the process. The bias_start bench of the sign-off run (schematic) gives IB_MAIN from 6.93 uA at ss_cold to 16.1 uA at ff_hot against 10.2 uA at tt, so the whole bench's supply current reaches 1.41 mA at ff_hot.
+- Only the converter core is drawn. The bias, the main amplifier, the sequencer's power switch and the sequencer are simulated from their schematics.
+- In a long power-down the main amplifier's Miller node N1 floats and leaks towards 0 V. The preset at the next wake then lifts the line by 40 mV to 50 mV, and by up to about 115 mV together with the footer's kick at EN_MAIN, in stress decks of a 300 us power-down that were not kept. No bench of the sign-off run covers a power-down that long (finding 18 of `doc/design_review.rst`, open).
+- The warm-up divider of the converter stays on while the converter runs, drawing about 20 uA from OUT at ff_hot (finding 20, open). It is inside the supply-current row, which is judged at tt only; the supply current reaches 1.73 mA at ff_hot and 1.69 mA at ss_low_hot, where no limit applies.
+- The held-line re-wake leaves little margin at the crossings: 59.5 mV at OUT at ss_low_hot against 60 mV.
+- The stretch bandwidth of 10 MHz is met only at ff_hot and its crossings.
+- The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings.
 - The sequencer's rail-up reset releases at about 1.3 V on the switched rail, shortly before the rail reaches 90% of VDD. This comes from a transistor-level run of seq_power with the synthesised sequencer at tt, made during design and not kept as a bench. The two-flop synchroniser then holds the state for two more clock edges.
 - The OpenROAD flow synthesises the sequencer itself, so the routed netlist is not the one simulated at transistor level, and both timing corners read the flow's one nominal parasitic file.
+- The real-number model is not yet driven by the sequencer in any bench, and its wake time is not judged.
 - PD must be high while VDD ramps, because the macro has no power-on reset.
 
 ## 6. Bench CPU time
 
-Each bench was run once at ss_cold with `signoff sim`, outside CI, on the
-8-core development machine. The times are CPU seconds (user plus system) of
-one run with no mismatch samples. seq_bench and seq_flow have no corner.
+Each bench was run once at ss_cold with `signoff sim --corner ss_cold
+--samples 0 -j 1` on this revision, outside CI, with the converter core
+extracted. The times are CPU seconds (user plus system) of that run,
+extraction included. seq_bench and seq_flow have no corner and were timed on
+the first landing; they have not changed since.
 
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
-| loop | 2.5 | whole | 46.4 |
-| nic_loop | 2.2 | pd | 17.6 |
-| nic_ac | 2.1 | bias_start | 3.1 |
-| settle | 3.8 | offset | 2.0 |
-| model | 5.6 | seq_bench | 25.2 |
+| loop | 4.3 | whole | 36.8 |
+| nic_loop | 4.3 | pd | 16.0 |
+| nic_ac | 3.6 | bias_start | 7.4 |
+| settle | 8.0 | offset | 3.6 |
+| model | 13.6 | rewake | 118.4 |
+| nic_alone (nic_core.toml) | 3.6 | seq_bench | 25.2 |
 | seq_flow | 81.7 | | |
 
-The whole sign-off run took 179 s of wall time on 8 cores.
+`signoff run signoff/line_driver.toml` took 378 s for its rows and 230 s for
+its planted faults on two cores.
 
 ## 7. Folders
 
@@ -165,10 +305,11 @@ The whole sign-off run took 179 s of wall time on 8 cores.
 |---|---|
 | `cells/` | xschem schematics of the leaf blocks |
 | `spice/` | `ald_core` and `line_driver`, the levels above the leaves |
+| `layout/` | the Magic script that draws the converter core |
 | `rtl/` | the sequencer |
-| `tb/` | ngspice testbenches, the line model, measurement scripts, sequencer benches |
+| `tb/` | ngspice testbenches, the line model, measurement scripts, sequencer benches, the mismatch rows and crossing corners |
 | `flow/seq/` | synthesis, the SPICE writer and the OpenROAD flow of the sequencer |
 | `model/` | the real-number model and its fit against the transistors |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | the design review table and the design failures |
+| `doc/` | the design review table, the design failures, the layout picture and its script |
