@@ -247,7 +247,7 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/nic_core.toml` and `signoff/line_driver.toml`, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time,
-about 16 minutes on this two-core machine. `make mismatch` and
+614 s in a clean clone on this two-core machine. `make mismatch` and
 `make crossings` run the benches of section 2.3, outside CI. `make layout`
 draws the converter core into `build/layout/`.
 
