@@ -5,12 +5,12 @@
 `timescale 1ns / 1ps
 
 module line_driver_model #(
-    parameter real UGB_HZ        = 9.0e6,   // main-loop crossover, converter on
-    parameter real PM_DEG        = 65.0,    // main-loop phase margin
-    parameter real SLEW_V_PER_US = 20.0,    // output slew rate into the line
-    parameter real BIAS_NS       = 150.0,   // en_bias to bias current settled
-    parameter real LINE_R_OHM    = 300.0,   // line resistance, specification
-    parameter real LINE_C_F      = 20.0e-12,// line capacitance, specification
+    parameter real UGB_HZ        = 9.0e6,   // loop.ugb_hz
+    parameter real PM_DEG        = 65.0,    // loop.pm_deg
+    parameter real SLEW_V_PER_US = 20.0,    // settle.slew_v_per_us, far end
+    parameter real BIAS_NS       = 150.0,   // bias_start.start_ns
+    parameter real LINE_R_OHM    = 300.0,   // line of tb/line.spice
+    parameter real LINE_C_F      = 20.0e-12,// line of tb/line.spice
     parameter real STEP_NS       = 0.1      // integration step
 ) (
     input  logic pd,
@@ -41,9 +41,13 @@ module line_driver_model #(
   // A loop gain K / (s (1 + s/p)) with crossover wc and margin PM has
   // p = wc tan(PM) and K = wc sqrt(1 + (wc/p)^2), so the closed loop has
   // wn = sqrt(K p) and zeta = p / (2 wn).
+  // A two-pole loop has less than 90 deg of margin. A larger measured margin
+  // comes from a zero near crossover, which this form cannot describe, so it
+  // is taken as 89 deg, the nearest that the form can give.
   localparam real PI    = 3.14159265358979;
+  localparam real PM_FIT = (PM_DEG > 89.0) ? 89.0 : PM_DEG;
   localparam real WC    = 2.0 * PI * UGB_HZ;
-  localparam real POLE  = WC * $tan(PM_DEG * PI / 180.0);
+  localparam real POLE  = WC * $tan(PM_FIT * PI / 180.0);
   localparam real GAIN  = WC * $sqrt(1.0 + (WC / POLE) ** 2);
   localparam real WN    = $sqrt(GAIN * POLE);
   localparam real ZETA  = POLE / (2.0 * WN);
@@ -57,6 +61,13 @@ module line_driver_model #(
   real accel;
   real bias_since;
 
+  // parameters that no loop can have
+  initial
+    if (UGB_HZ <= 0.0 || PM_DEG <= 0.0 || PM_DEG >= 180.0 || SLEW_V_PER_US <= 0.0 ||
+        BIAS_NS < 0.0 || LINE_R_OHM <= 0.0 || LINE_C_F <= 0.0 || STEP_NS <= 0.0)
+      $fatal(1, "line_driver_model: parameter out of range (UGB_HZ %g, PM_DEG %g, SLEW_V_PER_US %g, BIAS_NS %g)",
+             UGB_HZ, PM_DEG, SLEW_V_PER_US, BIAS_NS);
+
   initial begin
     out        = 0.0;
     far        = 0.0;
@@ -65,7 +76,9 @@ module line_driver_model #(
   end
 
   // bias settles a fixed time after its enable
-  always @(en_bias) bias_since = en_bias ? $realtime : -1.0;
+  // Both edges are named, because Verilator takes a bare @(en_bias) as
+  // combinational logic and reruns it on every clock edge.
+  always @(posedge en_bias or negedge en_bias) bias_since = en_bias ? $realtime : -1.0;
 
   // Semi-implicit Euler. The rate is clipped to the slew rate, and the
   // output holds while the amplifier is off (its output is high-impedance).

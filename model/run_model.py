@@ -4,7 +4,8 @@
 # ============================================================================
 """Runs the loop, settle and bias_start decks on this corner's transistors,
 passes their figures to the real-number model as parameters, simulates the
-model in Icarus, and prints the model's settling error against the deck's."""
+model in Icarus, and prints the model's settling and wake errors against the
+settle and whole decks."""
 
 import math
 import os
@@ -59,6 +60,7 @@ def main():
     loop = simulate("loop", folder, header, netlist, ["ugb_hz", "pm_deg"])
     settle = simulate("settle", folder, header, netlist, ["settle_ns", "slew_v_per_us"])
     bias = simulate("bias_start", folder, header, netlist, ["start_ns"])
+    whole = simulate("whole", folder, header, netlist, ["wake_us"])
 
     # model run
     parameters = {"UGB_HZ": loop["ugb_hz"], "PM_DEG": loop["pm_deg"],
@@ -69,17 +71,21 @@ def main():
     subprocess.run(compile_line + [str(source) for source in sources], check=True)
     done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, check=True)
     model = figures(done.stdout)
-    if "model_settle_ns" not in model:
-        sys.exit("run_model: the model printed no settling time")
+    missing = [key for key in ("model_settle_ns", "model_wake_us") if key not in model]
+    if missing:
+        sys.exit(f"run_model: the model printed no {', '.join(missing)}")
 
     # comparison
     error = 100 * abs(model["model_settle_ns"] - settle["settle_ns"]) / settle["settle_ns"]
+    wake_error = 100 * (model["model_wake_us"] - whole["wake_us"]) / whole["wake_us"]
     for key, value in parameters.items():
         print(f"model_{key.lower()} = {value:.6g}")
     print(f"model_settle_ns = {model['model_settle_ns']:.6g}")
     print(f"model_wake_us = {model['model_wake_us']:.6g}")
     print(f"transistor_settle_ns = {settle['settle_ns']:.6g}")
     print(f"settle_error_pct = {error:.4g}")
+    print(f"transistor_wake_us = {whole['wake_us']:.6g}")
+    print(f"wake_error_pct = {wake_error:.4g}")
 
 
 if __name__ == "__main__":

@@ -103,3 +103,21 @@ def test_far_end_lags_by_half_the_line_rc(tmp_path):
                         LINE_R_OHM=2000.0, LINE_C_F=20e-12)
     expected = loop_and_line_settle_ns(10e6, 85.0, 20e-9)
     assert figures["model_settle_ns"] == pytest.approx(expected, rel=0.02)
+
+
+def test_margin_above_ninety_is_taken_as_89(tmp_path):
+    # A margin of 94 deg has no two-pole form; the model must settle as at 89 deg,
+    # not diverge through a negative second pole.
+    above = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=94.0, SLEW_V_PER_US=1000.0, EDGE_NS=0.0, LINE_C_F=1e-18)
+    assert above["model_settle_ns"] == pytest.approx(second_order_settle_ns(9e6, 89.0), rel=0.02, abs=0.5)
+
+
+@pytest.mark.parametrize("parameter, value", [("UGB_HZ", -9e6), ("PM_DEG", 0.0), ("SLEW_V_PER_US", 0.0)])
+def test_model_refuses_a_parameter_out_of_range(tmp_path, parameter, value):
+    build = tmp_path / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), f"-Pmodel_tb.{parameter}={value}", *map(str, SOURCES)],
+                   check=True)
+    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, timeout=120)
+    assert done.returncode != 0
+    assert "parameter out of range" in done.stdout + done.stderr
+    assert "model_settle_ns" not in done.stdout

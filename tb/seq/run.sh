@@ -15,6 +15,7 @@ fi
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$(mkdir -p "$1" && cd "$1" && pwd)
 rtl=$root/rtl/seq.sv
+model=$root/model/line_driver_model.sv
 benches=$root/tb/seq
 seeds="1 2 3 4 5 6 7 8"
 total=0
@@ -45,7 +46,7 @@ else
 fi
 
 # ----------------------------------------------------------------------------
-# Icarus: self-checking bench and reset test
+# Icarus: self-checking bench, reset test and model bench
 # ----------------------------------------------------------------------------
 for bench in seq_tb seq_reset_tb; do
   log=$out/icarus_$bench.log
@@ -55,15 +56,24 @@ for bench in seq_tb seq_reset_tb; do
   count_failures "icarus $bench" "$log"
 done
 
+# sequencer waking the real-number model
+log=$out/icarus_seq_model_tb.log
+iverilog -g2012 -I "$benches" -o "$out/seq_model_tb.vvp" "$rtl" "$model" "$benches/seq_model_tb.sv" > "$log" 2>&1 \
+  || tool_error "iverilog could not build seq_model_tb" "$log"
+vvp -n "$out/seq_model_tb.vvp" >> "$log" 2>&1 || tool_error "vvp could not run seq_model_tb" "$log"
+count_failures "icarus seq_model_tb" "$log"
+
 # ----------------------------------------------------------------------------
-# Verilator: self-checking bench, then random flop values at each seed
+# Verilator: self-checking bench, model bench, then random flop values at
+# each seed
 # ----------------------------------------------------------------------------
 verilate() {
   local bench=$1 log=$2
+  shift 2
   verilator --binary --timing -j 2 -Wno-fatal -Wno-ZERODLY \
     --x-assign unique --x-initial unique \
     -I"$benches" --top-module "$bench" -Mdir "$out/obj_$bench" -o "$bench" \
-    "$rtl" "$benches/$bench.sv" > "$log" 2>&1 \
+    "$rtl" "$@" "$benches/$bench.sv" > "$log" 2>&1 \
     || tool_error "verilator could not build $bench" "$log"
 }
 
@@ -71,6 +81,11 @@ log=$out/verilator_seq_tb.log
 verilate seq_tb "$log"
 "$out/obj_seq_tb/seq_tb" >> "$log" 2>&1 || tool_error "seq_tb did not run" "$log"
 count_failures "verilator seq_tb" "$log"
+
+log=$out/verilator_seq_model_tb.log
+verilate seq_model_tb "$log" "$model"
+"$out/obj_seq_model_tb/seq_model_tb" >> "$log" 2>&1 || tool_error "seq_model_tb did not run" "$log"
+count_failures "verilator seq_model_tb" "$log"
 
 verilate seq_random_tb "$out/verilator_seq_random_tb_build.log"
 for seed in $seeds; do
