@@ -146,6 +146,30 @@ in the sequencer's own benches and flow, and the model's in its testbench.
        R C / 2, and the model's reference has the settle bench's 5 ns edge.
        Worst error 7.4% at ss_hot over tt, ss_cold, ss_hot and ff_hot
        (signoff sim, model bench, extracted converter core).
+   * - In Verilator the model's amplifier started only after RDY, with the
+       far end at 0 V, in every wake with a running clock.
+     - The bias timer was written ``always @(en_bias)``, which Verilator takes
+       as combinational logic and reruns on every clock edge, so the bias
+       never counted as settled while the clock ran. Icarus was not
+       affected. The sequencer bench around the model found it.
+     - The timer names both edges of EN_BIAS. The bench gives no failure in
+       either simulator.
+   * - The model's settling error stays above the 5% goal at ss_hot (7.4%),
+       within the 15% limit.
+     - The two-pole fit to crossover and margin puts the closed loop's
+       dominant pole at 63 Mrad/s at ss_hot, where the transistors' tail
+       decays at about 55 Mrad/s (18 ns). A small-signal step computed from
+       the measured loop gain of the loop bench at ss_hot, through the
+       line, settles in 90.4 ns against the transistors' 96.2 ns, so the
+       rest is large-signal. Three forms were tried against the sign-off
+       figures of the four corners: a ten-section line in place of the lag
+       changed no corner by more than 0.3 points; the loop as an integrator
+       with a delay that gives the measured margin brought ss_hot to 4.0%
+       but ff_hot to 16.4%; the same with a tanh input stage in place of the
+       slew clip gave 28.7% at ff_hot.
+     - None adopted. The two-pole form with the far-end slew clip stays,
+       worst 7.4% at ss_hot. These trials ran the model's equations in a
+       script outside the project and were not kept.
 
 1.5 Power-down entry and wake
 -----------------------------
