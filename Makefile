@@ -51,10 +51,16 @@ $(HOME)/.xschem:
 # ----------------------------------------------------------------------------
 # sequencer
 # ----------------------------------------------------------------------------
+SEQ_FLOW   := flow/seq/flow.sh flow/seq/config.mk flow/seq/seq.sdc flow/seq/seq_spice.py \
+              $(wildcard flow/seq/*.tcl)
+
 seq: $(SEQ_NET)
 
-$(SEQ_NET): rtl/seq.sv flow/seq/synth.sh $(wildcard flow/seq/*.py flow/seq/*.ys flow/seq/*.tcl)
-	bash flow/seq/synth.sh $(@D)
+# One run of the OpenROAD flow, whose final netlist becomes the subcircuit.
+# The seq_flow bench times the same run and refuses one older than these.
+$(SEQ_NET): rtl/seq.sv $(SEQ_FLOW)
+	bash flow/seq/flow.sh $(@D)
+	@test -s $@ || { echo "flow/seq/flow.sh wrote no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # simulation and sign-off

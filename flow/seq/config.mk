@@ -11,6 +11,9 @@ export SDC_FILE           = $(SEQ_ROOT)/flow/seq/seq.sdc
 export SEQ_SDC            = $(SEQ_ROOT)/flow/seq/seq.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# Threads fixed at one, so that every host routes with the same settings.
+export NUM_CORES = 1
+
 # ----------------------------------------------------------------------------
 # Corners
 # ----------------------------------------------------------------------------

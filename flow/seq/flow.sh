@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ============================================================================
-# flow.sh  Sequencer through the OpenROAD flow and corner timing
+# flow.sh  Sequencer through the OpenROAD flow to SPICE
 # ============================================================================
 
 set -euo pipefail
@@ -12,9 +12,16 @@ fi
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$(mkdir -p "$1" && cd "$1" && pwd)
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd
+rcx=$PDK_ROOT/sky130A/libs.tech/openlane
 
 export SEQ_ROOT=$root
-export SEQ_LIB_DIR=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+results=$out/results/sky130hd/seq/base
+
+# A failed run must leave no netlist behind for the simulations to pick up.
+rm -rf "$out/results" "$out/logs" "$out/reports" "$out/objects"
+rm -f "$out"/seq.spice "$out"/seq.v "$out"/seq.json "$out"/seq_*.spef "$out"/extract_* "$out"/netlist.log
 
 # ----------------------------------------------------------------------------
 # Stock flow
@@ -29,65 +36,59 @@ make -C "$out" -f "$FLOW_HOME/Makefile" \
     exit 1
   }
 
-results=$out/results/sky130hd/seq/base
-reports=$out/reports/sky130hd/seq/base
-[ -f "$results/6_final.odb" ] || { echo "error: no final database" >&2; exit 1; }
+for product in 6_final.odb 6_final.def 6_final.v; do
+  [ -s "$results/$product" ] || { echo "error: the flow left no $product" >&2; exit 1; }
+done
 
 # ----------------------------------------------------------------------------
-# Corner timing of the routed database
+# Parasitics per corner
 # ----------------------------------------------------------------------------
-cat > "$out/corner_timing.tcl" <<TCL
-define_corners slow fast
-read_liberty -corner slow $SEQ_LIB_DIR/sky130_fd_sc_hd__ss_n40C_1v60.lib
-read_liberty -corner fast $SEQ_LIB_DIR/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# OpenRCX extracts the routed database twice with the kit's rules: the
+# maximum rules for the slow corner and the minimum rules for the fast one,
+# so that setup sees the largest wire load and hold the smallest. timing.sh
+# reads seq_slow.spef at slow and seq_fast.spef at fast. The rules have no
+# temperature term, so wire resistance is not scaled to -40 C at either
+# corner. The flow's own 6_final.spef comes from its nominal rules and is
+# not used for timing.
+for pair in slow:max fast:min; do
+  corner=${pair%%:*}
+  rules=$rcx/rules.openrcx.sky130A.${pair##*:}.calibre
+  [ -f "$rules" ] || { echo "error: no extraction rules $rules" >&2; exit 1; }
+  cat > "$out/extract_$corner.tcl" <<TCL
 read_db $results/6_final.odb
-
-set ::clock_tree_built 1
-source $root/flow/seq/seq.sdc
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
-
-source $FLOW_HOME/platforms/sky130hd/setRC.tcl
-if {[file exists $results/6_final.spef]} {
-  read_spef $results/6_final.spef
-} else {
-  extract_parasitics -ext_model_file $FLOW_HOME/platforms/sky130hd/rcx_patterns.rules
-}
-
-set setup {}
-set hold {}
-foreach corner {slow fast} {
-  lappend setup [sta::worst_slack -max -corner \$corner]
-  lappend hold  [sta::worst_slack -min -corner \$corner]
-  report_checks -corner \$corner -path_delay max -format full_clock_expanded -digits 3
-  report_checks -corner \$corner -path_delay min -format full_clock_expanded -digits 3
-}
-check_setup -verbose
-puts [format "corner_setup_ns = %s" [join [lmap s \$setup {format %.3f \$s}] " "]]
-puts [format "corner_hold_ns = %s"  [join [lmap s \$hold  {format %.3f \$s}] " "]]
-puts [format "setup_slack_ns = %.3f" [tcl::mathfunc::min {*}\$setup]]
-puts [format "hold_slack_ns = %.3f"  [tcl::mathfunc::min {*}\$hold]]
+define_process_corner -ext_model_index 0 $corner
+extract_parasitics -ext_model_file $rules
+write_spef $out/seq_$corner.spef
 exit
 TCL
-
-openroad -no_init -exit "$out/corner_timing.tcl" > "$out/corner_timing.log" 2>&1 || {
-  tail -n 30 "$out/corner_timing.log" >&2
-  echo "error: corner timing failed (log in $out/corner_timing.log)" >&2
-  exit 1
-}
+  openroad -no_init -threads 1 -exit "$out/extract_$corner.tcl" > "$out/extract_$corner.log" 2>&1 || {
+    tail -n 30 "$out/extract_$corner.log" >&2
+    echo "error: extraction at $corner failed (log in $out/extract_$corner.log)" >&2
+    exit 1
+  }
+  grep -q '^\*D_NET' "$out/seq_$corner.spef" || { echo "error: seq_$corner.spef holds no net" >&2; exit 1; }
+done
 
 # ----------------------------------------------------------------------------
-# Figures
+# SPICE subcircuit of the final netlist
 # ----------------------------------------------------------------------------
-drc_report=$reports/5_route_drc.rpt
-[ -f "$drc_report" ] || { echo "error: no routing DRC report" >&2; exit 1; }
-violations=$(grep -c 'violation type' "$drc_report" || true)
+# 6_final.v leaves out the physical-only cells. The flow places only tap and
+# fill cells of that kind, whose kit subcircuits hold no device, so the SPICE
+# netlist leaves them out too. seq_spice.py compares the netlist with the
+# placed cells of 6_final.def and stops if a dropped cell holds a device
+# (a decap or an antenna diode).
+cp "$results/6_final.v" "$out/seq.v"
 
-grep -E '^corner_(setup|hold)_ns' "$out/corner_timing.log"
-setup=$(sed -n 's/^setup_slack_ns = //p' "$out/corner_timing.log")
-hold=$(sed -n 's/^hold_slack_ns = //p' "$out/corner_timing.log")
-[ -n "$setup" ] && [ -n "$hold" ] || { echo "error: no slack printed" >&2; exit 1; }
+yosys -q -l "$out/netlist.log" -p "
+  read_liberty -lib $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+  read_verilog $out/seq.v
+  hierarchy -check -top seq
+  check -assert
+  write_json $out/seq.json"
 
-echo "setup_slack_ns = $setup"
-echo "hold_slack_ns = $hold"
-echo "violations = $violations"
+python3 "$root/flow/seq/seq_spice.py" "$out/seq.json" "$results/6_final.def" \
+  "$kit/spice/sky130_fd_sc_hd.spice" "$out/seq.spice"
+
+echo "cells = $(grep -c '^X' "$out/seq.spice")"
+echo "wrote $out/seq.v"
+echo "wrote $out/seq.spice"
