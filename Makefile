@@ -14,7 +14,7 @@ CONFIGS    := $(CONFIG) signoff/nic_core.toml
 # Yosys's abc can hang under a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists seq sim crossings mismatch test pytest signoff pending clean
+.PHONY: all deps netlists seq sim crossings mismatch datasheet test pytest signoff pending clean
 
 all: netlists seq layout
 
@@ -27,6 +27,7 @@ TOOLS := ngspice xschem yosys iverilog verilator openroad magic netgen klayout s
 deps:
 	@for tool in $(TOOLS); do command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@python3 -c 'import pytest' 2> /dev/null || python3 -m pip install --quiet pytest
+	@python3 -c 'import matplotlib' 2> /dev/null || python3 -m pip install --quiet matplotlib
 
 # ----------------------------------------------------------------------------
 # netlists
@@ -92,6 +93,12 @@ mismatch: deps all
 	{ awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); cat tb/mismatch.rows.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/mismatch/mismatch.toml
 	signoff validate $(BUILD)/mismatch/mismatch.toml
 	signoff sim $(BUILD)/mismatch/mismatch.toml $(MISMATCH_RUNS) --samples 10 -j 2 --out $(MISMATCH_OUT)
+
+# Curves and figures of the datasheet: benches at tt and at seven
+# temperatures, and the layout picture, into build/datasheet/ and doc/.
+datasheet: deps all
+	python3 doc/datasheet_plots.py
+	$(PYTHON_EXE) doc/nic_core_layout.py
 
 pytest:
 	python3 -m pytest -q tests

@@ -28,6 +28,11 @@ let ugb_hz = tian_ugb
 let pm_deg = tian_pm
 print ugb_hz pm_deg
 
+* loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tian_db tian_deg
+
 * converter clipped: NLOAD held, so C_N loads OUT to a fixed node
 alter rjoin = 1e12
 alter rclip = 1m

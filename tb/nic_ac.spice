@@ -29,5 +29,10 @@ let admittance_at = 5meg
 let c_cancel_pf = admittance_cancel*1e12
 let c_net_pf = admittance_net_lowest*1e12
 print c_cancel_pf c_net_pf
+
+* admittance curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata admittance.txt admittance_cancel_f admittance_net_f
 .endc
 .end

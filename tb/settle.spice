@@ -20,6 +20,11 @@ xline out far line
 .control
 tran 0.5n 2u
 
+* step waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vref) v(out) v(far)
+
 * 1% of the 0.2 V step about the far end's own final value
 * The band follows the settled value, not 0.6 V, because the untrimmed offset
 * would otherwise decide this row. Offset and function rows judge accuracy.

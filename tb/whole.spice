@@ -25,6 +25,11 @@ rbleed far 0 1meg
 .control
 tran 1n 3u
 
+* wake waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd) v(xdut.en_bias) v(xdut.en_main) v(xdut.en_nic) v(rdy) v(out) v(far)
+
 * wake: PD release until the far end stays within 1% of 0.6 V
 let settle_sig = v(far)
 let settle_target = 0.6
