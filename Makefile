@@ -94,10 +94,14 @@ mismatch: deps all
 	signoff validate $(BUILD)/mismatch/mismatch.toml
 	signoff sim $(BUILD)/mismatch/mismatch.toml $(MISMATCH_RUNS) --samples 10 -j 2 --out $(MISMATCH_OUT)
 
-# Curves and figures of the datasheet: benches at tt and at seven
-# temperatures, and the layout picture, into build/datasheet/ and doc/.
+# The datasheet, doc/datasheet.rst, with its tables and curves. The sign-off
+# and mismatch runs are made again when they are older than the sources.
 datasheet: deps all
+	python3 doc/datasheet.py --stale line_driver || signoff run $(CONFIG)
+	python3 doc/datasheet.py --stale nic_core || signoff run signoff/nic_core.toml
+	python3 doc/datasheet.py --stale mismatch || $(MAKE) --no-print-directory mismatch
 	python3 doc/datasheet_plots.py
+	python3 doc/datasheet.py
 	$(PYTHON_EXE) doc/nic_core_layout.py
 
 pytest:

@@ -53,8 +53,9 @@ and the run that covers it.
        0.1 V to 0.15 V.
      - medium
      - From en_main until en_nic a switch joins the attenuator tap to the
-       ratio tap, which sits at OUT / 4 while NLOAD is tied to OUT.
-     - whole bench (row wake), nic_step_mv printed
+       ratio tap, which sits at OUT / 4 while NLOAD is tied to OUT. Case 13
+       later moved the join to a warm-up divider.
+     - whole bench, rows wake and nic_start, every corner
    * - 5
      - A falling step of 0.2 V asks NOUT for -0.2 V, so the converter clips
        for about 0.5 us while the main loop drives the uncancelled 23.3 pF.
@@ -63,7 +64,8 @@ and the run that covers it.
        the main loop is checked into the uncancelled load, and the datasheet
        states the falling-step limit.
      - settle bench (fall_settle_ns, a listed case), loop bench
-       (pm_clipped_deg)
+       (pm_clipped_deg); both printed per corner in the datasheet's
+       conditions of use
    * - 6
      - At 65 deg the crossover is 0.91 gm1/Cc, and gm1/Cc falls to 0.74 of
        typical at ss_hot, so a 9 MHz gm1/Cc budget gives 6.06 MHz against
@@ -79,7 +81,8 @@ and the run that covers it.
      - Unused state codes decode to OFF, and PD high during the supply ramp is
        a condition of use. No power-on reset is added, because the PD pin is
        the reset.
-     - seq_bench from random flop values (Verilator)
+     - seq_bench from random flop values (Verilator); the datasheet's
+       conditions of use
    * - 8
      - The whole bench dominates CI time, 14 runs of 110 s to 220 s each.
      - medium

@@ -1,0 +1,361 @@
+#!/usr/bin/env python3
+# ============================================================================
+# datasheet.py  datasheet tables from the sign-off runs
+# ============================================================================
+"""Writes doc/datasheet.rst from doc/datasheet.rst.in, with each @table NAME@
+line replaced by a table of figures read from the runs that made them."""
+
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "doc" / "datasheet.rst.in"
+TARGET = ROOT / "doc" / "datasheet.rst"
+CONFIG = ROOT / "signoff" / "line_driver.toml"
+SIGNOFF = ROOT / "build" / "signoff" / "line_driver"
+CORE = ROOT / "build" / "signoff" / "nic_core"
+MISMATCH = ROOT / "build" / "signoff" / "mismatch" / "spec" / "values.csv"
+EXTRA = ROOT / "build" / "datasheet" / "corners"
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off"]
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+PD_RELEASE_US = 0.2   # PD falls at 200 ns in tb/whole.spice
+
+RUN_SIGNOFF = "signoff run signoff/line_driver.toml"
+RUN_CORE = "signoff run signoff/nic_core.toml"
+RUN_MISMATCH = "make mismatch"
+RUN_EXTRA = "signoff sim, make datasheet"
+
+
+def fail(message):
+    sys.exit(f"datasheet: {message}")
+
+
+# ----------------------------------------------------------------------------
+# runs
+# ----------------------------------------------------------------------------
+def stale_report(report):
+    """Why a sign-off run did not read exactly the files that are there now."""
+    if not report.is_file():
+        return f"there is no {report.relative_to(ROOT)}"
+    for name, digest in json.loads(report.read_text())["inputs"].items():
+        path = (ROOT / name).resolve()
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            return f"{report.relative_to(ROOT)} is older than {name}"
+    return None
+
+
+def stale_mismatch():
+    """Why the mismatch run is older than what it simulated."""
+    if not MISMATCH.is_file():
+        return f"there is no {MISMATCH.relative_to(ROOT)}"
+    sources = [ROOT / "tb" / f"{bench}.spice" for bench in ("settle", "loop", "nic_loop", "line")]
+    sources += list((ROOT / "tb" / "measure").glob("*.ctl")) + list((ROOT / "spice").glob("*.spice"))
+    sources += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bias_core", "main_amp")]
+    sources += [ROOT / "build" / "layout" / "nic_core.gds", ROOT / "tb" / "mismatch.rows.toml", CONFIG]
+    for source in sources:
+        if not source.is_file():
+            return f"there is no {source.relative_to(ROOT)}"
+        if source.stat().st_mtime > MISMATCH.stat().st_mtime:
+            return f"{MISMATCH.relative_to(ROOT)} is older than {source.relative_to(ROOT)}"
+    return None
+
+
+def current(report):
+    reason = stale_report(report)
+    if reason:
+        fail(f"{reason}; run make datasheet, which reruns it")
+
+
+def printed(folder):
+    """The figures that a run printed as name = value, the last of each."""
+    for log in ("run.log", "command.log"):
+        if (folder / log).is_file():
+            values = {}
+            for line in (folder / log).read_text().splitlines():
+                match = VALUE.match(line.strip())
+                if match:
+                    try:
+                        values[match[1].lower()] = float(match[2])
+                    except ValueError:
+                        pass
+            return values
+    fail(f"no log in {folder}")
+
+
+class Runs:
+    def __init__(self, spec):
+        self.spec = spec
+        self.cache = {}
+
+    def figure(self, bench, corner, name):
+        folder = self.spec / bench / corner
+        if folder not in self.cache:
+            self.cache[folder] = printed(folder)
+        if name not in self.cache[folder]:
+            fail(f"{folder} printed no {name}")
+        return self.cache[folder][name]
+
+    def samples(self, bench, name):
+        found = []
+        for corner in CORNERS:
+            for folder in sorted((self.spec / bench).glob(f"{corner}_sample_*")):
+                found.append(self.figure(bench, folder.name, name))
+        return found
+
+
+def row_values(path, row):
+    """Each value of one row in a values.csv, with where it was taken."""
+    with open(path, newline="") as handle:
+        found = [(line["where"], float(line["value"])) for line in csv.DictReader(handle) if line["row"] == row]
+    if not found:
+        fail(f"{path.relative_to(ROOT)} has no row {row}")
+    return found
+
+
+def simulate_extra():
+    EXTRA.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *EXTRA_BENCHES, "--corner", ",".join(CORNERS),
+               "--samples", "0", "-j", "2", "--out", str(EXTRA)]
+    print(" ".join(command), flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (EXTRA.parent / "corners.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"signoff sim failed (see {EXTRA.parent / 'corners.log'})")
+
+
+# ----------------------------------------------------------------------------
+# tables
+# ----------------------------------------------------------------------------
+def number(value):
+    if value is None:
+        return ""
+    size = abs(value)
+    if size >= 100:
+        return f"{value:.0f}"
+    if size >= 10:
+        return f"{value:.1f}"
+    if size >= 1:
+        return f"{value:.2f}"
+    return f"{value:.3g}"
+
+
+def list_table(header, rows, widths):
+    lines = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" if cell != "" else "     -" for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def per_corner(title, unit_rows, runs):
+    """One row a figure, one column a corner."""
+    rows = []
+    for label, unit, bench, name, scale, source in unit_rows:
+        rows.append([label, unit] + [number(runs(bench).figure(bench, corner, name) * scale) for corner in CORNERS]
+                    + [source])
+    return list_table([title, "Unit"] + CORNERS + ["Run"], rows, [34, 8, 9, 9, 9, 9, 22])
+
+
+def electrical(signoff, mismatch_rows):
+    spec = SIGNOFF / "spec" / "values.csv"
+    rows = []
+
+    def add(label, unit, limit, values, typical, samples, run):
+        rows.append([label, number(min(values)), number(typical), number(max(values)), unit, limit, samples, run])
+
+    def corners(bench, name, scale=1.0):
+        return [signoff.figure(bench, corner, name) * scale for corner in CORNERS]
+
+    def with_mismatch(label, unit, limit, bench, name, row, scale=1.0):
+        values = corners(bench, name, scale)
+        drawn = [value * scale for _, value in row_values(MISMATCH, row)]
+        add(label, unit, limit, values + drawn, values[0], "4 corners, 10 samples a corner",
+            f"extracted core; {RUN_SIGNOFF} ({bench}), {RUN_MISMATCH}")
+
+    def with_samples(label, unit, limit, bench, name, scale=1.0):
+        values = corners(bench, name, scale)
+        drawn = [value * scale for value in signoff.samples(bench, name)]
+        if len(drawn) != 10 * len(CORNERS):
+            fail(f"{bench} has {len(drawn)} mismatch samples in the sign-off run, not {10 * len(CORNERS)}")
+        add(label, unit, limit, values + drawn, values[0], "4 corners, 10 samples a corner",
+            f"extracted core; {RUN_SIGNOFF} ({bench})")
+
+    def at_corners(label, unit, limit, bench, name, scale=1.0, offset=0.0):
+        values = [value + offset for value in corners(bench, name, scale)]
+        add(label, unit, limit, values, values[0], "4 corners", f"extracted core; {RUN_SIGNOFF} ({bench})")
+
+    with_mismatch("Unity-gain bandwidth into the line", "MHz", "at least 6", "loop", "ugb_hz", "ugb_mismatch", 1e-6)
+    with_mismatch("Main-loop phase margin", "deg", "at least 55", "loop", "pm_deg", "pm_mismatch")
+    with_mismatch("Converter loop phase margin", "deg", "at least 45", "nic_loop", "pm_deg", "nic_pm_mismatch")
+    at_corners("Converter loop crossover", "MHz", "", "nic_loop", "ugb_hz", 1e-6)
+    with_samples("Cancelled capacitance at 5 MHz", "pF", "7 to 13", "nic_ac", "c_cancel_pf")
+    at_corners("Lowest net load, 0.1 MHz to 100 MHz", "pF", "at least 2", "nic_ac", "c_net_pf")
+    with_mismatch("1% settling, 0.4 V to 0.6 V, far end", "ns", "at most 400", "settle", "settle_ns",
+                  "settle_mismatch")
+    at_corners("Slew rate at the far end, 0.45 V to 0.55 V", "V/us", "", "settle", "slew_v_per_us")
+    with_samples("Wake, PD release to far end within 1% of 0.6 V", "us", "at most 2", "whole", "wake_us")
+    at_corners("RDY after PD release", "us", "", "whole", "rdy_us", offset=-PD_RELEASE_US)
+    at_corners("Far-end error from 0.6 V after wake", "mV", "at most 6", "whole", "error_mv")
+    at_corners("Step on OUT after EN_NIC", "mV", "at most 6", "whole", "nic_step_mv")
+
+    sigma = row_values(spec, "offset")
+    if len(sigma) != len(CORNERS):
+        fail("the offset row has not one sigma a corner")
+    values = [value for _, value in sigma]
+    add("Untrimmed offset, standard deviation", "mV", "at most 3 (stretch)", values, values[0],
+        "4 corners, 30 samples a corner", f"extracted core; {RUN_SIGNOFF} (offset)")
+
+    at_corners("Supply current, awake and settled", "mA", "at most 1.6 at tt", "whole", "idd_ma")
+    at_corners("Power-down current at 125 C", "uA", "at most 1", "pd", "ipd_ua")
+    at_corners("Bias start-up to within 5%", "ns", "at most 500", "bias_start", "start_ns")
+    return list_table(["Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Over", "Source and run"], rows,
+                      [24, 7, 7, 7, 6, 10, 14, 25])
+
+
+def sequencer(signoff):
+    figures = printed(SIGNOFF / "spec" / "seq_flow" / "tt")
+    bench = printed(SIGNOFF / "spec" / "seq_bench" / "tt")
+    for name in ("corner_setup_ns", "corner_hold_ns"):
+        if name not in figures:
+            text = (SIGNOFF / "spec" / "seq_flow" / "tt" / "command.log").read_text()
+            match = re.search(rf"^{name} = (\S+) (\S+)$", text, re.M)
+            if not match:
+                fail(f"seq_flow printed no {name}")
+            figures[name] = (float(match[1]), float(match[2]))
+    for name in ("setup_slack_ns", "hold_slack_ns", "violations"):
+        if name not in figures:
+            fail(f"seq_flow printed no {name}")
+    if "failures" not in bench:
+        fail("seq_bench printed no failures")
+    rows = [
+        ["Setup slack, slow corner (ss, -40 C, 1.60 V)", number(figures["corner_setup_ns"][0]), "ns", "at least 0"],
+        ["Setup slack, fast corner (ff, -40 C, 1.95 V)", number(figures["corner_setup_ns"][1]), "ns", "at least 0"],
+        ["Hold slack, slow corner", number(figures["corner_hold_ns"][0]), "ns", "at least 0"],
+        ["Hold slack, fast corner", number(figures["corner_hold_ns"][1]), "ns", "at least 0"],
+        ["Routing and DRC violations", f"{figures['violations']:.0f}", "", "0"],
+        ["Failures of the self-checking benches, Icarus and Verilator", f"{bench['failures']:.0f}", "", "0"],
+    ]
+    table = list_table(["Figure", "Value", "Unit", "Limit"], rows, [60, 14, 10, 16])
+    return table + f"\n\nThe figures come from {RUN_SIGNOFF} (seq_flow and seq_bench)."
+
+
+def layout():
+    current(CORE / "report.json")
+    report = json.loads((CORE / "report.json").read_text())
+    area = report["figures"].get("nic_core.area_um2") if isinstance(report["figures"], dict) else None
+    if area is None:
+        fail("the nic_core run gave no area")
+    cancel = dict(row_values(CORE / "spec" / "values.csv", "cancel_core"))
+    rows = [["Cell area", number(float(area)), "um2", ""]]
+    rows += [[f"Cancelled capacitance of the core alone, {corner}", number(cancel[corner]), "pF", "7 to 13"]
+             for corner in CORNERS]
+    verdict = report.get("verdict", "")
+    table = list_table(["Figure", "Value", "Unit", "Limit"], rows, [60, 14, 10, 16])
+    return table + (f"\n\nThe figures come from {RUN_CORE}, whose verdict was {verdict}, with DRC (KLayout and "
+                    "Magic), LVS (Netgen) and extraction of the drawn core, and the nic_alone bench on the "
+                    "extracted core.")
+
+
+def main():
+    # --stale RUN: exit 1, with the reason, when that run must be made again
+    checks = {"line_driver": lambda: stale_report(SIGNOFF / "report.json"),
+              "nic_core": lambda: stale_report(CORE / "report.json"),
+              "mismatch": stale_mismatch}
+    if len(sys.argv) == 3 and sys.argv[1] == "--stale" and sys.argv[2] in checks:
+        reason = checks[sys.argv[2]]()
+        if reason:
+            print(f"datasheet: {reason}")
+        sys.exit(1 if reason else 0)
+    if len(sys.argv) != 1:
+        fail("usage: datasheet.py [--stale line_driver|nic_core|mismatch]")
+
+    current(SIGNOFF / "report.json")
+    reason = stale_mismatch()
+    if reason:
+        fail(f"{reason}; run make datasheet, which reruns it")
+    simulate_extra()
+    signoff = Runs(SIGNOFF / "spec")
+    extra = Runs(EXTRA / "spec")
+
+    def runs(bench):
+        return extra if bench in EXTRA_BENCHES else signoff
+
+    source = f"extracted core; {RUN_SIGNOFF}"
+    tables = {
+        "electrical": electrical(signoff, MISMATCH),
+        "falling": per_corner("Falling step", [
+            ("1% settling, 0.6 V to 0.4 V, far end", "ns", "settle", "fall_settle_ns", 1.0, source + " (settle)"),
+            ("Main-loop margin, converter clipped", "deg", "loop", "pm_clipped_deg", 1.0, source + " (loop)"),
+        ], runs),
+        "transients": per_corner("Transient", [
+            ("Step on OUT at PD entry", "mV", "rewake", "pd_step_out_mv", 1.0, source + " (rewake)"),
+            ("Step at the far end at PD entry", "mV", "rewake", "pd_step_far_mv", 1.0, source + " (rewake)"),
+            ("Overshoot on OUT, wake from 0 V", "mV", "rewake", "fresh_over_out_mv", 1.0, source + " (rewake)"),
+            ("Overshoot at the far end, wake from 0 V", "mV", "rewake", "fresh_over_far_mv", 1.0,
+             source + " (rewake)"),
+            ("OUT, re-wake after a 300 ns pulse", "mV", "rewake", "long_peak_out_mv", 1.0, source + " (rewake)"),
+            ("Far end, re-wake after a 300 ns pulse", "mV", "rewake", "long_peak_far_mv", 1.0,
+             source + " (rewake)"),
+            ("OUT, re-wake after a 20 ns pulse", "mV", "rewake", "short_peak_out_mv", 1.0, source + " (rewake)"),
+            ("Far end, re-wake after a 20 ns pulse", "mV", "rewake", "short_peak_far_mv", 1.0,
+             source + " (rewake)"),
+            ("OUT, line held until EN_MAIN", "mV", "rewake", "held_peak_out_mv", 1.0, source + " (rewake)"),
+            ("Far end, line held until EN_MAIN", "mV", "rewake", "held_peak_far_mv", 1.0, source + " (rewake)"),
+        ], runs),
+        "noise": per_corner("Figure", [
+            ("Far-end noise, 100 Hz to 10 MHz, macro", "uV rms", "noise", "noise_far_uv", 1.0,
+             f"extracted core; {RUN_EXTRA} (noise)"),
+            ("Share of the reference's 1 kohm", "uV rms", "noise", "noise_far_rref_uv", 1.0,
+             f"extracted core; {RUN_EXTRA} (noise)"),
+            ("Spot noise at the far end, 1 kHz", "nV/rtHz", "noise", "spot_far_1k_nv", 1.0,
+             f"extracted core; {RUN_EXTRA} (noise)"),
+            ("Spot noise at the far end, 100 kHz", "nV/rtHz", "noise", "spot_far_100k_nv", 1.0,
+             f"extracted core; {RUN_EXTRA} (noise)"),
+            ("Supply rejection at 10 kHz", "dB", "psrr", "psrr_10k_db", 1.0, f"extracted core; {RUN_EXTRA} (psrr)"),
+            ("Supply rejection at 1 MHz", "dB", "psrr", "psrr_1m_db", 1.0, f"extracted core; {RUN_EXTRA} (psrr)"),
+        ], runs),
+        "converter_off": per_corner("Figure", [
+            ("Crossover, converter disabled", "MHz", "loop_nic_off", "ugb_hz", 1e-6,
+             f"extracted core; {RUN_EXTRA} (loop_nic_off)"),
+            ("Phase margin, converter disabled", "deg", "loop_nic_off", "pm_deg", 1.0,
+             f"extracted core; {RUN_EXTRA} (loop_nic_off)"),
+            ("Crossover, converter clipped", "MHz", "loop", "ugb_clipped_hz", 1e-6, source + " (loop)"),
+            ("Phase margin, converter clipped", "deg", "loop", "pm_clipped_deg", 1.0, source + " (loop)"),
+            ("Crossover, converter on", "MHz", "loop", "ugb_hz", 1e-6, source + " (loop)"),
+            ("Phase margin, converter on", "deg", "loop", "pm_deg", 1.0, source + " (loop)"),
+        ], runs),
+        "model": per_corner("Figure", [
+            ("Settling, model", "ns", "model", "model_settle_ns", 1.0, f"model; {RUN_SIGNOFF} (model)"),
+            ("Settling, transistors", "ns", "model", "transistor_settle_ns", 1.0,
+             f"extracted core; {RUN_SIGNOFF} (model)"),
+            ("Settling error, at most 15%", "%", "model", "settle_error_pct", 1.0, f"{RUN_SIGNOFF} (model)"),
+            ("Wake, model", "us", "model", "model_wake_us", 1.0, f"model; {RUN_SIGNOFF} (model)"),
+            ("Wake, transistors", "us", "model", "transistor_wake_us", 1.0, f"extracted core; {RUN_SIGNOFF} (model)"),
+            ("Wake error, model less transistors", "%", "model", "wake_error_pct", 1.0, f"{RUN_SIGNOFF} (model)"),
+        ], runs),
+        "sequencer": sequencer(signoff),
+        "layout": layout(),
+    }
+
+    text = TEMPLATE.read_text()
+    names = re.findall(r"(?m)^@table (\w+)@$", text)
+    unknown = sorted(set(names) - set(tables))
+    if unknown:
+        fail(f"the template asks for unknown tables: {', '.join(unknown)}")
+    for name in names:
+        text = text.replace(f"@table {name}@", tables[name])
+    header = (".. Generated by doc/datasheet.py from doc/datasheet.rst.in and the runs that it names\n"
+              ".. (make datasheet). Do not edit.\n\n")
+    TARGET.write_text(header + text)
+    print(f"wrote {TARGET.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
