@@ -213,7 +213,13 @@ def electrical(signoff, mismatch_rows):
         "4 corners, 30 samples a corner", f"extracted core; {RUN_SIGNOFF} (offset)")
 
     at_corners("Supply current, awake and settled", "mA", "at most 1.6 at tt", "whole", "idd_ma")
-    at_corners("Power-down current at 125 C", "uA", "at most 1", "pd", "ipd_ua")
+    # the pd bench runs each corner at 125 C, under a folder of its own name
+    found = {where.split()[0]: value for where, value in row_values(spec, "ipd")}
+    if sorted(found) != sorted(CORNERS):
+        fail("the ipd row has not one value a corner")
+    values = [found[corner] for corner in CORNERS]
+    add("Power-down current at 125 C", "uA", "at most 1", values, values[0], "4 corners, each at 125 C",
+        f"extracted core; {RUN_SIGNOFF} (pd)")
     at_corners("Bias start-up to within 5%", "ns", "at most 500", "bias_start", "start_ns")
     return list_table(["Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Over", "Source and run"], rows,
                       [24, 7, 7, 7, 6, 10, 14, 25])
