@@ -8,6 +8,8 @@ margin at a crossover of 6 MHz or more. A beta-multiplier reference biases both
 amplifiers, and a SystemVerilog sequencer wakes the bias, the main loop and the
 converter in turn after the power-down pin is released.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## 1. Block diagram
 
 The macro is shown below. FB, NOUT and NLOAD are pins of `ald_core` only, so
@@ -56,18 +58,18 @@ every one of the four corners.
 | net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.09 pF | ff_hot | tt 8.76, ss_cold 8.76, ss_hot 8.88 pF | extracted core |
 | cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.32 pF | ff_hot sample 2 | 40 samples from 8.32 to 11.24 pF | extracted core |
 | settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 110.6 ns | ss_cold | tt 72.7, ss_hot 96.2, ff_hot 42.4 ns | extracted core |
-| wake: PD release to within 1% of 0.6 V | at most 2 us | 0.956 us | ss_cold | tt 0.846, ss_hot 0.848, ff_hot 0.762 us | extracted core |
-| wake_mismatch: 10 samples a corner | at most 2 us | 0.970 us | ss_cold sample 8 | 40 samples from 0.745 us | extracted core |
+| wake: PD release to within 1% of 0.6 V | at most 2 us | 0.956 us | ss_cold | tt 0.846, ss_hot 0.849, ff_hot 0.762 us | extracted core |
+| wake_mismatch: 10 samples a corner | at most 2 us | 0.971 us | ss_cold sample 8 | 40 samples from 0.745 us | extracted core |
 | function_tt: far-end error after wake, tt | at most 6 mV | 0.088 mV | tt | | extracted core |
 | function: far-end error after wake | at most 6 mV | 0.354 mV | ff_hot | tt 0.088, ss_cold 0.050, ss_hot 0.061 mV | extracted core |
-| ipd: power-down current at 125 C | at most 1 uA | 0.101 uA | ff_hot | tt 0.023, ss_cold 0.0078, ss_hot 0.0078 uA | extracted core |
+| ipd: power-down current at 125 C | at most 1 uA | 0.101 uA | ff_hot | tt 0.023, ss_cold 0.0080, ss_hot 0.0080 uA | extracted core |
 | idd: supply current, awake, at typical | at most 1.6 mA | 1.05 mA | tt | judged at tt only | extracted core |
 | bias_start: bias start-up to within 5% | at most 500 ns | 102.8 ns | ss_hot | tt 88.0, ss_cold 100.7, ff_hot 80.1 ns | extracted core |
 | offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.35 mV | ss_cold | tt 1.31, ss_hot 1.28, ff_hot 1.26 mV | extracted core |
 | model_settle: model settling against transistors | at most 15% | 7.41% | ss_hot | tt 4.79, ss_cold 2.43, ff_hot 2.66% | model against extracted core |
-| seq_bench: sequencer bench failures | 0 | 0 | RTL | | Icarus and Verilator |
-| seq_setup: setup slack, 5% derate | at least 0 | 4.99 ns | slow and fast Liberty | | routed netlist |
-| seq_hold: hold slack, 5% derate | at least 0 | 0.155 ns | slow and fast Liberty | | routed netlist |
+| seq_bench: sequencer bench failures | 0 | 0 | RTL, and RTL around the model | | Icarus and Verilator |
+| seq_setup: setup slack, 5% derate | at least 0 | 4.98 ns | fast Liberty | 4.99 ns at slow | routed netlist, the one simulated |
+| seq_hold: hold slack, 5% derate | at least 0 | 0.156 ns | fast Liberty | 0.644 ns at slow | routed netlist, the one simulated |
 | seq_route: routing violations | 0 | 0 | | | routed layout |
 
 The project's own rows, kept in `signoff/line_driver.toml` for the repairs of
@@ -81,17 +83,17 @@ with the converter core extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| pd_entry_out: step on OUT at PD entry | at most 60 | 23.4 | 24.0 | 29.0 | 26.4 |
-| pd_entry_far: step at the far end at PD entry | at most 60 | 23.4 | 24.0 | 28.9 | 26.4 |
+| pd_entry_out: step on OUT at PD entry | at most 60 | 23.4 | 24.0 | 28.9 | 26.3 |
+| pd_entry_far: step at the far end at PD entry | at most 60 | 23.4 | 24.0 | 28.9 | 26.3 |
 | wake_over_out: overshoot on OUT, wake from 0 V | at most 60 | 9.1 | 3.5 | 7.4 | 31.5 |
 | wake_over_far: overshoot at the far end, wake from 0 V | at most 60 | 8.9 | 3.5 | 7.3 | 30.2 |
-| rewake_long_out: OUT, re-wake after 300 ns | at most 60 | 40.7 | 36.4 | 46.8 | 49.6 |
-| rewake_long_far: far end, re-wake after 300 ns | at most 60 | 29.4 | 29.1 | 37.3 | 33.8 |
-| rewake_short_out: OUT, re-wake after 20 ns | at most 60 | 39.4 | 35.4 | 45.6 | 48.3 |
+| rewake_long_out: OUT, re-wake after 300 ns | at most 60 | 40.7 | 36.4 | 46.8 | 49.5 |
+| rewake_long_far: far end, re-wake after 300 ns | at most 60 | 29.4 | 29.1 | 37.3 | 33.7 |
+| rewake_short_out: OUT, re-wake after 20 ns | at most 60 | 39.4 | 35.4 | 45.6 | 48.2 |
 | rewake_short_far: far end, re-wake after 20 ns | at most 60 | 27.2 | 27.2 | 34.7 | 30.9 |
 | rewake_held_out: OUT, line held until EN_MAIN | at most 60 | 36.5 | 27.1 | 39.2 | 50.0 |
 | rewake_held_far: far end, line held until EN_MAIN | at most 60 | 35.3 | 26.3 | 38.1 | 47.7 |
-| nic_start: step on OUT after EN_NIC (whole bench) | at most 6 | 0.72 | 0.59 | 0.51 | 0.76 |
+| nic_start: step on OUT after EN_NIC (whole bench) | at most 6 | 0.69 | 0.56 | 0.48 | 0.74 |
 
 The listed cases below are printed by the same run and judged by no row.
 
@@ -100,9 +102,10 @@ The listed cases below are printed by the same run and judged by no row.
 | Output slew rate into the line (V/us) | 5.91 | 3.61 | 5.11 | 8.68 | settle |
 | Converter core alone, cancelled capacitance (pF) | 9.82 | 11.16 | 10.99 | 8.37 | nic_alone, `signoff run signoff/nic_core.toml` |
 
-The same run gives SIGNOFF PASS with the three planted circuit faults caught:
+The same run gives SIGNOFF PASS with its four planted faults caught:
 `main_miller_halved` (row pm), `main_preset_replica_wide` (row
-rewake_long_out) and `seq_short_state` (row seq_bench).
+rewake_long_out), `main_zero_resistor_narrow` (row model_settle, section
+2.4) and `seq_short_state` (row seq_bench).
 
 ### 2.1 Repairs of the power-down and wake transients
 
@@ -114,16 +117,16 @@ with the converter core extracted. All are in mV unless marked.
 
 | Repair | Figure | Before: tt / ss_cold / ss_hot / ff_hot | After: tt / ss_cold / ss_hot / ff_hot |
 |---|---|---|---|
-| 1. Charge dump at PD entry | step on OUT | 117.1 / 45.9 / 149.4 / 325.2 | 23.4 / 24.0 / 29.0 / 26.4 |
-| | step at the far end | 116.7 / 41.3 / 149.3 / 325.0 | 23.4 / 24.0 / 28.9 / 26.4 |
+| 1. Charge dump at PD entry | step on OUT | 117.1 / 45.9 / 149.4 / 325.2 | 23.4 / 24.0 / 28.9 / 26.3 |
+| | step at the far end | 116.7 / 41.3 / 149.3 / 325.0 | 23.4 / 24.0 / 28.9 / 26.3 |
 | 2. Wake overshoot | fresh wake, OUT | 184.8 / 197.9 / 166.6 / 169.8 | 9.1 / 3.5 / 7.4 / 31.5 |
 | | fresh wake, far end | 182.9 / 196.9 / 165.3 / 166.6 | 8.9 / 3.5 / 7.3 / 30.2 |
-| | re-wake after 300 ns, OUT | 308.1 / 255.2 / 356.1 / 495.5 | 40.7 / 36.4 / 46.8 / 49.6 |
-| | re-wake after 300 ns, far end | 306.0 / 254.3 / 354.3 / 491.0 | 29.4 / 29.1 / 37.3 / 33.8 |
-| 3. Converter start | step on OUT after EN_NIC | 17.0 / 21.9 / 16.4 / 10.6 | 0.72 / 0.59 / 0.51 / 0.76 |
+| | re-wake after 300 ns, OUT | 308.1 / 255.2 / 356.1 / 495.5 | 40.7 / 36.4 / 46.8 / 49.5 |
+| | re-wake after 300 ns, far end | 306.0 / 254.3 / 354.3 / 491.0 | 29.4 / 29.1 / 37.3 / 33.7 |
+| 3. Converter start | step on OUT after EN_NIC | 17.0 / 21.9 / 16.4 / 10.6 | 0.69 / 0.56 / 0.48 / 0.74 |
 | 4. Settling band about the far end's own value | settle, 10 samples a corner | never settled: 2 / 2 and 1 failed measure / 1 and 1 failed measure / 1 | all settled; worst 75.9 / 118.7 / 99.9 / 43.7 ns |
 | 5. Bypass plates of the attenuator on OUT | cancelled capacitance (pF) | 9.80 at tt, 8.35 at ff_hot, 11.1 at ss (first landing's schematic) | 9.82 / 11.12 / 10.99 / 8.35 (extracted core) |
-| 6. Short PD pulses | re-wake after 20 ns, OUT | 315.1 / 259.8 / 364.6 / 505.3 | 39.4 / 35.4 / 45.6 / 48.3 |
+| 6. Short PD pulses | re-wake after 20 ns, OUT | 315.1 / 259.8 / 364.6 / 505.3 | 39.4 / 35.4 / 45.6 / 48.2 |
 | | re-wake after 20 ns, far end | 313.0 / 258.8 / 362.8 / 500.9 | 27.2 / 27.2 / 34.7 / 30.9 |
 
 The before and after of repair 5 are not a like-for-like pair: the first is
@@ -134,7 +137,7 @@ alone was not simulated.
 Short PD pulses are not filtered. PD acts asynchronously: it clears EN_BIAS,
 EN_MAIN and EN_NIC at once, however short it is, and its release starts a
 full wake of about 0.85 us at tt. The rewake bench shows that the re-wake
-after a 20 ns pulse stays within 48.3 mV at OUT and 34.7 mV at the far end
+after a 20 ns pulse stays within 48.2 mV at OUT and 34.7 mV at the far end
 over the four corners. By the sequencer's logic RDY falls with the pulse and
 rises again only when the sequencer has stepped through its states once more;
 the rewake bench does not record RDY.
@@ -205,13 +208,13 @@ the stretch bandwidth, which is met at all four.
 | Wake (us) | 0.835 | 0.769 | 0.833 | 0.767 |
 | Far-end error after wake (mV) | 0.096 | 0.278 | 0.021 | 0.139 |
 | Supply current (mA) | 1.10 | 1.55 | 1.05 | 1.69 |
-| Power-down current (uA) | 0.0012 | 0.089 | 0.0006 | 0.0078 |
-| Step on OUT after EN_NIC (mV) | 0.88 | 0.51 | 0.60 | 0.61 |
-| Step on OUT at PD entry (mV) | 20.1 | 28.2 | 31.7 | 36.5 |
+| Power-down current (uA) | 0.0012 | 0.089 | 0.0006 | 0.0080 |
+| Step on OUT after EN_NIC (mV) | 0.84 | 0.50 | 0.57 | 0.59 |
+| Step on OUT at PD entry (mV) | 20.0 | 28.2 | 31.6 | 36.4 |
 | Overshoot on OUT, fresh wake (mV) | 13.1 | 32.9 | 13.3 | 28.8 |
-| OUT, re-wake after 300 ns (mV) | 37.6 | 50.5 | 44.5 | 57.7 |
-| Far end, re-wake after 300 ns (mV) | 24.6 | 36.6 | 35.1 | 45.8 |
-| OUT, re-wake after 20 ns (mV) | 36.3 | 49.3 | 43.6 | 56.4 |
+| OUT, re-wake after 300 ns (mV) | 37.6 | 50.5 | 44.4 | 57.7 |
+| Far end, re-wake after 300 ns (mV) | 24.6 | 36.6 | 35.0 | 45.7 |
+| OUT, re-wake after 20 ns (mV) | 36.3 | 49.3 | 43.5 | 56.4 |
 | OUT, line held until EN_MAIN (mV) | 38.4 | 50.1 | 41.5 | 59.5 |
 | Far end, line held until EN_MAIN (mV) | 36.6 | 48.1 | 39.9 | 57.1 |
 
@@ -220,36 +223,87 @@ by 0.5 mV only.
 
 ### 2.4 The real-number model
 
-`model/line_driver_model.sv` is a two-pole loop with a slew limit, a bias
-delay and a first-order lag of the line's Elmore delay, R C / 2, to the far
-end. The model bench fits its parameters to block simulations at the same
-corner and drives it with the settle bench's 5 ns reference edge. In the
-sign-off run above its 1% settling time is off from the transistors' (with
-the converter core extracted) by 4.79% at tt, 2.43% at ss_cold, 7.41% at
-ss_hot and 2.66% at ff_hot, against a limit of 15%. The model's wake time is
-printed as a figure of the model bench (0.772 / 0.846 / 0.797 / 0.730 us at
-tt / ss_cold / ss_hot / ff_hot); it is not yet compared with the whole
-bench's wake time by any row.
+`model/line_driver_model.sv` contains the sequencer, a two-pole main loop
+with a slew limit, a bias delay and a first-order lag of the line's Elmore
+delay, R C / 2, to the far end. The model bench (`model/run_model.py`) takes
+its parameters at each corner from the loop, settle and bias_start benches
+on the same netlists, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and
+each parameter in the model's source names the figure that sets it. It
+drives the model with the settle bench's 5 ns reference edge and also runs
+the whole bench, so that it prints the model's wake time against
+`whole.wake_us` at the same corner. The sign-off run above gives these
+figures, the transistors' with the converter core extracted.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Settling, model (ns) | 69.2 | 107.9 | 89.1 | 41.3 |
+| Settling, transistors (ns) | 72.7 | 110.6 | 96.2 | 42.4 |
+| Settling error, row model_settle, limit 15% | 4.79% | 2.43% | 7.41% | 2.66% |
+| Wake, model (us) | 0.772 | 0.846 | 0.797 | 0.730 |
+| Wake, transistors (us) | 0.846 | 0.956 | 0.849 | 0.762 |
+| Wake error, model less transistors | -8.7% | -11.5% | -6.1% | -4.2% |
+
+The settling error meets the 15% limit at every corner, but the goal of 5%
+is missed at ss_hot (7.41%). The two-pole fit to crossover and margin puts
+the closed loop's dominant pole at 63 Mrad/s at ss_hot, where the
+transistors' tail decays at about 55 Mrad/s. Three other forms were tried
+against the figures of the four corners, and none was better at every corner
+(`doc/design_failures.rst`, section 1.4). The model wakes 4% to 12% early.
+Its equations hold no delay for the sequencer's rail start or for the main
+amplifier's preset, and how much each of them adds was not analysed. The
+wake error is printed, and no row judges it.
+
+The planted fault `main_zero_resistor_narrow` draws the main amplifier's
+Miller zero resistor 0.35 um wide instead of 1 um. The zero moves near the
+crossover and leaves a slow settling tail that no two-pole loop describes,
+so model_settle rises to 34% to 72% over the four corners and the row
+fails, while the model is fitted to the faulted blocks.
+
+### 2.5 The sequencer
+
+`make seq` runs the OpenROAD flow once (`flow/seq/flow.sh`), and the
+sequencer's SPICE subcircuit is written from the flow's final netlist
+(`6_final.v`), clock-tree and port buffers included, so the routed netlist
+is the one that every bench of the whole circuit simulates. Tap and fill
+cells are left out of it, because they hold no device. The seq_flow bench
+(`flow/seq/timing.sh`) times that same routed database and refuses one that
+is missing or older than its sources. The slow corner (ss, -40 C, 1.60 V)
+reads parasitics extracted with the kit's maximum rules, and the fast corner
+(ff, -40 C, 1.95 V) those extracted with its minimum rules. The rules have no
+temperature term, so wire resistance is not scaled to -40 C. The simulated
+subcircuit carries no wire parasitics.
+
+The seq_bench command runs the sequencer's self-checking benches in Icarus
+and Verilator: the bench of the RTL alone, the reset test in Icarus, which
+fails on any unknown output, random flop values at eight seeds, and
+`tb/seq/seq_model_tb.sv`, in which `rtl/seq.sv` wakes the real-number model.
+That bench checks the enable order, RDY rising only after the model's far end
+is within 1% of 0.6 V, the wake time against 2 us, PD asserted in each wake
+state, PD pulses shorter than a clock period, and the clock stopping in a
+wake and after RDY. All give no failure in this revision.
 
 ## 3. Use
 
 The project needs these tools on PATH: ngspice, xschem, Yosys, Icarus Verilog,
 Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, Netgen,
 KLayout, and `signoff`, the project's sign-off command. The SKY130 kit must be
-in `$PDK_ROOT`. Python 3 with pytest is needed for the project's own tests,
-and the Makefile installs pytest when it is missing.
+in `$PDK_ROOT`. Python 3 with pytest and matplotlib is needed for the
+project's own tests and the datasheet's curves, and `make deps` installs both
+when they are missing.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists, the drawn converter core and the synthesised sequencer, then simulates the whole macro with its sequencer at typical and prints its figures |
-| `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/nic_core.toml` and `signoff/line_driver.toml`, and prints the open items |
+| `make sim` | builds the netlists, the drawn converter core and the sequencer routed by the OpenROAD flow, then simulates the whole macro with its sequencer at typical and prints its figures |
+| `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/line_driver.toml` and `signoff/nic_core.toml`, and prints the open items |
 
-CI runs `.ci/run`, which calls `make test` and prints the run's wall time,
-614 s in a clean clone on this two-core machine. `make mismatch` and
-`make crossings` run the benches of section 2.3, outside CI. `make layout`
-draws the converter core into `build/layout/`.
+CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
+`make mismatch` and `make crossings` run the benches of section 2.3, outside
+CI. `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
+tables and curves, and runs the sign-off and mismatch runs again first when
+they are older than the sources. `make layout` draws the converter core into
+`build/layout/`.
 
 ## 4. Sign-off
 
@@ -260,31 +314,31 @@ and is not a sign-off. The rows and corners come from
 `signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
 are kept equal to the locked copies and never edited here.
 
-On this revision both configurations give SIGNOFF PASS. The open items are
-kept in `signoff/pending` and printed by every test run: the datasheet, and a
-sequencer bench around the real-number model. `signoff run --release` has
-not been run.
+On this revision `signoff run` gave SIGNOFF PASS for both configurations,
+and the open-item list `signoff/pending` holds no item. With `--release`,
+`signoff run signoff/nic_core.toml --release` gave SIGNOFF PASS. The only row
+missed is the stretch row ugb_stretch, which gates nothing (section 2.1).
 
 ## 5. Limitations of this revision
 
-- Only the converter core is drawn. The bias, the main amplifier, the sequencer's power switch and the sequencer are simulated from their schematics.
+- Only the converter core is drawn. The bias, the main amplifier, the sequencer's power switch and the sequencer are simulated from their schematics, and the sequencer without its wire parasitics.
 - In a long power-down the main amplifier's Miller node N1 floats and leaks towards 0 V. The preset at the next wake then lifts the line by 40 mV to 50 mV, and by up to about 115 mV together with the footer's kick at EN_MAIN, in stress decks of a 300 us power-down that were not kept. No bench of the sign-off run covers a power-down that long (finding 18 of `doc/design_review.rst`, open).
 - The warm-up divider of the converter stays on while the converter runs, drawing about 20 uA from OUT at ff_hot (finding 20, open). It is inside the supply-current row, which is judged at tt only; the supply current reaches 1.73 mA at ff_hot and 1.69 mA at ss_low_hot, where no limit applies.
 - The held-line re-wake leaves little margin at the crossings: 59.5 mV at OUT at ss_low_hot against 60 mV.
 - The stretch bandwidth of 10 MHz is met only at ff_hot and its crossings.
+- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to 6.49 MHz at ss_cold (the datasheet, section 8). No row judges that state.
+- The real-number model misses its 5% goal at ss_hot (7.41%), and wakes 4% to 12% early (section 2.4).
 - The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings.
-- The sequencer's rail-up reset releases at about 1.3 V on the switched rail, shortly before the rail reaches 90% of VDD. This comes from a transistor-level run of seq_power with the synthesised sequencer at tt, made during design and not kept as a bench. The two-flop synchroniser then holds the state for two more clock edges.
-- The OpenROAD flow synthesises the sequencer itself, so the routed netlist is not the one simulated at transistor level, and both timing corners read the flow's one nominal parasitic file.
-- The real-number model is not yet driven by the sequencer in any bench, and its wake time is not judged.
+- The sequencer's rail-up reset was last measured with the synthesised netlist that preceded the routed one, at about 1.3 V on the switched rail, in a transistor-level run of seq_power at tt made during design and not kept as a bench. The routed netlist adds an input buffer and a hold buffer on the reset path, and that figure has not been measured again.
 - PD must be high while VDD ramps, because the macro has no power-on reset.
 
 ## 6. Bench CPU time
 
-Each bench was run once at ss_cold with `signoff sim --corner ss_cold
---samples 0 -j 1` on this revision, outside CI, with the converter core
-extracted. The times are CPU seconds (user plus system) of that run,
-extraction included. seq_bench and seq_flow have no corner and were timed on
-the first landing; they have not changed since.
+Each analog bench was run once at ss_cold with `signoff sim --corner ss_cold
+--samples 0 -j 1`, outside CI, with the converter core extracted. The times
+are CPU seconds (user plus system) of that run, extraction included. seq_bench
+and seq_flow have no corner. The model bench now also runs the whole bench,
+and `make seq` runs the OpenROAD flow, which took 57 s to 79 s of CPU.
 
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
@@ -292,12 +346,14 @@ the first landing; they have not changed since.
 | nic_loop | 4.3 | pd | 16.0 |
 | nic_ac | 3.6 | bias_start | 7.4 |
 | settle | 8.0 | offset | 3.6 |
-| model | 13.6 | rewake | 118.4 |
-| nic_alone (nic_core.toml) | 3.6 | seq_bench | 25.2 |
-| seq_flow | 81.7 | | |
+| model | 72.7 | rewake | 118.4 |
+| noise | 4.4 | psrr | 3.7 |
+| loop_nic_off | 4.0 | nic_alone (nic_core.toml) | 3.6 |
+| seq_bench | 33.9 | seq_flow | 2.1 |
 
-`signoff run signoff/line_driver.toml` took 378 s for its rows and 230 s for
-its planted faults on two cores.
+A whole `signoff run signoff/line_driver.toml` took about 600 s for its rows
+and about 360 s for its four planted faults on two cores, shared with other
+jobs.
 
 ## 7. Folders
 
@@ -308,8 +364,8 @@ its planted faults on two cores.
 | `layout/` | the Magic script that draws the converter core |
 | `rtl/` | the sequencer |
 | `tb/` | ngspice testbenches, the line model, measurement scripts, sequencer benches, the mismatch rows and crossing corners |
-| `flow/seq/` | synthesis, the SPICE writer and the OpenROAD flow of the sequencer |
+| `flow/seq/` | the OpenROAD flow, parasitic extraction, corner timing and the SPICE writer of the sequencer |
 | `model/` | the real-number model and its fit against the transistors |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | the project's own tests, their cases and the planted faults |
-| `doc/` | the design review table, the design failures, the layout picture and its script |
+| `doc/` | the datasheet and its generators, the design review table, the design failures, the curves and the layout picture |
