@@ -170,7 +170,7 @@ caught by cancel_core.
 
 `make mismatch` runs the settle, nic_loop and loop benches with 10
 fixed-seed samples at each of the four corners, with the converter core
-extracted. It was run once on this revision. Worst sample of each row per
+extracted. It was run on this revision, on the final netlists. Worst sample of each row per
 corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
@@ -192,7 +192,7 @@ ranges that CI does not run, with the converter core extracted and no
 mismatch. They are ff at 1.98 V and -40 C (ff_cold), ff at 1.62 V and 125 C
 (ff_hot_low), both with low resistors and capacitors, and ss transistors with
 low resistors and capacitors at 1.62 V, cold and hot (ss_low_cold,
-ss_low_hot). It was run once on this revision. No row is missed there except
+ss_low_hot). It was run on this revision, on the final netlists. No row is missed there except
 the stretch bandwidth, which is met at all four.
 
 | Figure | ff_cold | ff_hot_low | ss_low_cold | ss_low_hot |
@@ -317,7 +317,8 @@ are kept equal to the locked copies and never edited here.
 On this revision `signoff run` gave SIGNOFF PASS for both configurations,
 and the open-item list `signoff/pending` holds no item. With `--release`,
 `signoff run signoff/nic_core.toml --release` gave SIGNOFF PASS. The only row
-missed is the stretch row ugb_stretch, which gates nothing (section 2.1).
+missed is the stretch row ugb_stretch; a stretch row is printed and gates
+nothing (section 2).
 
 ## 5. Limitations of this revision
 
