@@ -315,10 +315,13 @@ and is not a sign-off. The rows and corners come from
 are kept equal to the locked copies and never edited here.
 
 On this revision `signoff run` gave SIGNOFF PASS for both configurations,
-and the open-item list `signoff/pending` holds no item. With `--release`,
-`signoff run signoff/nic_core.toml --release` gave SIGNOFF PASS. The only row
-missed is the stretch row ugb_stretch; a stretch row is printed and gates
-nothing (section 2).
+and the open-item list `signoff/pending` holds no item. Both were also run
+with `--release`: `signoff run signoff/nic_core.toml --release` and
+`signoff run signoff/line_driver.toml --release` each ended in SIGNOFF PASS,
+the latter with 30 of 30 rows and 4 of 4 planted faults passed. The only row
+missed is the stretch row ugb_stretch (7.21 MHz at ss_cold against 10 MHz); a
+stretch row is printed and gates nothing (section 2). No binding row is left
+standing.
 
 ## 5. Limitations of this revision
 
@@ -352,9 +355,9 @@ and `make seq` runs the OpenROAD flow, which took 57 s to 79 s of CPU.
 | loop_nic_off | 4.0 | nic_alone (nic_core.toml) | 3.6 |
 | seq_bench | 33.9 | seq_flow | 2.1 |
 
-A whole `signoff run signoff/line_driver.toml` took about 600 s for its rows
-and about 360 s for its four planted faults on two cores, shared with other
-jobs.
+A whole `signoff run signoff/line_driver.toml --release` took 646 s for its
+rows and 385 s for its four planted faults, on two cores (wall time as the
+sign-off command prints it).
 
 ## 7. Folders
 
