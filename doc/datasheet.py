@@ -73,19 +73,24 @@ def current(report):
         fail(f"{reason}; run make datasheet, which reruns it")
 
 
+def figures(text):
+    """The figures printed as name = value in a log, the last of each."""
+    values = {}
+    for line in text.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match[1].lower()] = float(match[2])
+            except ValueError:
+                pass
+    return values
+
+
 def printed(folder):
-    """The figures that a run printed as name = value, the last of each."""
+    """The figures that a run printed, from its run.log or command.log."""
     for log in ("run.log", "command.log"):
         if (folder / log).is_file():
-            values = {}
-            for line in (folder / log).read_text().splitlines():
-                match = VALUE.match(line.strip())
-                if match:
-                    try:
-                        values[match[1].lower()] = float(match[2])
-                    except ValueError:
-                        pass
-            return values
+            return figures((folder / log).read_text())
     fail(f"no log in {folder}")
 
 
