@@ -317,8 +317,11 @@ and is not a sign-off. The rows and corners come from
 `signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
 are kept equal to the locked copies and never edited here.
 
-On this revision `signoff run` gave SIGNOFF PASS for both configurations,
-and the open-item list `signoff/pending` holds no item. Both were also run
+On this revision `signoff run` gave SIGNOFF PASS for both configurations.
+The open-item list `signoff/pending` holds no row that the sign-off judges;
+it lists two figures of this project that are not met, the stretch bandwidth
+(ugb_stretch) and the model's 5% settling goal (model_settle_goal, section
+2.4), under keys of the project's own. Both were also run
 with `--release`: `signoff run signoff/nic_core.toml --release` and
 `signoff run signoff/line_driver.toml --release` each ended in SIGNOFF PASS,
 the latter with 30 of 30 rows and 4 of 4 planted faults passed. The only row
