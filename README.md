@@ -300,7 +300,7 @@ Two commands do all the set-up on a fresh machine:
 
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
 On a clean clone of this revision with an empty HOME, `.ci/run` passed its 52
-own tests, gave SIGNOFF PASS for both configurations and took 976 s of wall
+own tests, gave SIGNOFF PASS for both configurations and took 973 s of wall
 time on two cores.
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI. `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
