@@ -4,9 +4,10 @@
 * ============================================================================
 .include line.spice
 
-* supplies and reference
+* supplies and reference, 0.4 V for the low-reference rows
+.param vref_dc = 0.6
 vdd  vdd  0 {vdd}
-vref vref 0 0.6
+vref vref 0 {vref_dc}
 ven  en   0 {vdd}
 
 * blocks of ald_core, main amplifier off so that the test source owns OUT
@@ -15,7 +16,7 @@ xmain vdd 0 vref drive drive ib_main 0 en main_amp
 xnic  vdd 0 nic_out nload nload ib_nic en en nic_core
 
 * test source, with the converter and the line each sensed
-vtest drive 0 dc 0.6 ac 1
+vtest drive 0 dc {vref_dc} ac 1
 vnic  drive nic_out 0
 vline drive line_in 0
 xline line_in far line

@@ -5,9 +5,10 @@
 .include ../spice/ald_core.spice
 .include line.spice
 
-* supplies and reference
+* supplies and reference, 0.4 V for the low-reference rows
+.param vref_dc = 0.6
 vdd  vdd  0 {vdd}
-vref vref_source 0 0.6
+vref vref_source 0 {vref_dc}
 rref vref_source vref 1k
 ven  en   0 {vdd}
 

@@ -31,5 +31,20 @@ let delivered_to = 2u
 .include measure/delivered.ctl
 let ipd_ua = delivered_sum*1e6
 print ipd_ua
+
+* supply off with PD tied to it and the clock stopped, while the reference
+* and the line are still held by another domain
+alter vdd dc = 0
+alter vpd dc = 0
+alter @vclk[pulse] = [ 0 0 25n 1n 1n 49n 100n ]
+tran 1n 1u
+set delivered_sources = ( vref vline )
+let delivered_from = 0.5u
+let delivered_to = 1u
+.include measure/delivered.ctl
+let backdrive_ua = delivered_sum*1e6
+meas tran backdrive_vdd avg i(vdd) from=0.5u to=1u
+let backdrive_vdd_ua = backdrive_vdd*1e6
+print backdrive_ua backdrive_vdd_ua
 .endc
 .end
