@@ -246,24 +246,27 @@ T {until EN_NIC} 2390 -560 0 0 0.2 0.2 {}
 
 T {Warm-up divider} 2000 -250 0 0 0.4 0.4 {}
 L 4 2000 -210 2800 -210 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -120 0 0 {name=RWARM1 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -120 0 0 {name=RWARM1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -150 0 1 {name=l160 lab=OUT}
 C {lab_pin.sym} 2000 -90 0 1 {name=l161 lab=WARM1}
 C {lab_pin.sym} 1980 -120 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2150 -120 0 0 {name=RWARM2 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2150 -120 0 0 {name=RWARM2 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2150 -150 0 1 {name=l163 lab=WARM1}
 C {lab_pin.sym} 2150 -90 0 1 {name=l164 lab=WARM2}
 C {lab_pin.sym} 2130 -120 0 0 {name=l165 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2300 -120 0 0 {name=RWARM3 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 -120 0 0 {name=RWARM3 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -150 0 1 {name=l166 lab=WARM2}
 C {lab_pin.sym} 2300 -90 0 1 {name=l167 lab=WARM_TAP}
 C {lab_pin.sym} 2280 -120 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2450 -120 0 0 {name=RWARM4 W=1.41 L=33.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2450 -120 0 0 {name=RWARM4 W=0.35 L=79.92 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2450 -150 0 1 {name=l169 lab=WARM_TAP}
 C {lab_pin.sym} 2450 -90 0 1 {name=l170 lab=WARM_FOOT}
 C {lab_pin.sym} 2430 -120 0 0 {name=l171 lab=VSS}
 T {copy of the feedback ratio on OUT, no bypass, so
-its tap holds SENSE at OUT / 4 while the converter warms} 2000 -50 0 0 0.2 0.2 {}
+its tap holds SENSE at OUT / 4 while the converter warms.
+79 kohm units, ten times the ratio's, so the divider
+draws 2 uA from OUT while the converter runs} 2000 -50 0 0 0.2 0.2 {}
+T {RWARM4, the lower unit, is shortened by the 76 ohm of MWFOOT} 2000 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 -120 0 0 {name=MWFOOT L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 -120 0 0 {name=l172 lab=EN_MAIN}
 C {lab_pin.sym} 2640 -150 0 1 {name=l173 lab=WARM_FOOT}

@@ -45,10 +45,10 @@ set res_table {
     RATT2     0p35  200   ATT1         ATT2
     RATT3     0p35  200   SENSE        ATT2
     RATT4     0p35  200   SENSE        ATT_FOOT
-    RWARM1    1p41  33.5  OUT          WARM1
-    RWARM2    1p41  33.5  WARM2        WARM1
-    RWARM3    1p41  33.5  WARM_TAP     WARM2
-    RWARM4    1p41  33.2  WARM_TAP     WARM_FOOT
+    RWARM1    0p35  80    OUT          WARM1
+    RWARM2    0p35  80    WARM2        WARM1
+    RWARM3    0p35  80    WARM_TAP     WARM2
+    RWARM4    0p35  79.92 WARM_TAP     WARM_FOOT
 }
 
 # MIM units: side, side, top plate, bottom plate (met3)
@@ -548,14 +548,19 @@ foreach name {DUMMY_ATT1 RATT1 RATT2 RATT4 RATT3 DUMMY_ATT2} {
 set attenuator_right [lindex [extent dummy_att2] 2]
 
 # Ratio and warm-up rows under the attenuator, each interdigitated with a
-# dummy at each end. The lower unit sits inside the row and its tap faces
-# the bus, so FEEDBACK and WARM_TAP stay short.
+# dummy at each end, with RGATE between them. The lower unit sits inside the
+# row and its tap faces the bus, so FEEDBACK and WARM_TAP stay short.
 set row4 [expr {$y - $gap}]
 set x [expr {$stub + 8.0}]
 foreach {row order} {
     RATIO  {RRATIO1 RRATIO2 RRATIO4 RRATIO3}
+    RGATE  {}
     WARM   {RWARM1 RWARM2 RWARM4 RWARM3}
 } {
+    if {$order eq ""} {
+        set x [expr {[resistor $row $x $row4] + $gap}]
+        continue
+    }
     set dummy [list [lindex $order 0] VSS VSS]
     foreach name [list DUMMY_${row}1 {*}$order DUMMY_${row}2] {
         set nets [expr {[string match DUMMY* $name] ? $dummy : ""}]
@@ -563,7 +568,6 @@ foreach {row order} {
     }
     set x [expr {$x + $gap}]
 }
-resistor RGATE $x $row4
 
 # ----------------------------------------------------------------------------
 # bus and ports
