@@ -246,31 +246,62 @@ T {until EN_NIC} 2390 -560 0 0 0.2 0.2 {}
 
 T {Warm-up divider} 2000 -250 0 0 0.4 0.4 {}
 L 4 2000 -210 2800 -210 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 -120 0 0 {name=RWARM1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 -120 0 0 {name=RWARM1 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -150 0 1 {name=l160 lab=OUT}
 C {lab_pin.sym} 2000 -90 0 1 {name=l161 lab=WARM1}
 C {lab_pin.sym} 1980 -120 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2150 -120 0 0 {name=RWARM2 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2150 -120 0 0 {name=RWARM2 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2150 -150 0 1 {name=l163 lab=WARM1}
 C {lab_pin.sym} 2150 -90 0 1 {name=l164 lab=WARM2}
 C {lab_pin.sym} 2130 -120 0 0 {name=l165 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2300 -120 0 0 {name=RWARM3 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 -120 0 0 {name=RWARM3 W=1.41 L=33.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -150 0 1 {name=l166 lab=WARM2}
 C {lab_pin.sym} 2300 -90 0 1 {name=l167 lab=WARM_TAP}
 C {lab_pin.sym} 2280 -120 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2450 -120 0 0 {name=RWARM4 W=0.35 L=79.92 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2450 -120 0 0 {name=RWARM4 W=1.41 L=32.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2450 -150 0 1 {name=l169 lab=WARM_TAP}
 C {lab_pin.sym} 2450 -90 0 1 {name=l170 lab=WARM_FOOT}
 C {lab_pin.sym} 2430 -120 0 0 {name=l171 lab=VSS}
 T {copy of the feedback ratio on OUT, no bypass, so
-its tap holds SENSE at OUT / 4 while the converter warms.
-79 kohm units, ten times the ratio's, so the divider
-draws 2 uA from OUT while the converter runs} 2000 -50 0 0 0.2 0.2 {}
-T {RWARM4, the lower unit, is shortened by the 76 ohm of MWFOOT} 2000 40 0 0 0.2 0.2 {}
+its tap holds SENSE at OUT / 4 while the converter warms} 2000 -50 0 0 0.2 0.2 {}
+T {RWARM4, the lower unit, is shortened by the 76 ohm each of MWFOOT and MWSLOW} 2000 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 -120 0 0 {name=MWFOOT L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2600 -120 0 0 {name=l172 lab=EN_MAIN}
-C {lab_pin.sym} 2640 -150 0 1 {name=l173 lab=WARM_FOOT}
+C {lab_pin.sym} 2640 -150 0 1 {name=l173 lab=WARM_LOW}
 C {lab_pin.sym} 2640 -120 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 2640 -90 0 1 {name=l175 lab=VSS}
 T {matches MFOOT, open in power-down} 2560 -30 0 0 0.2 0.2 {}
 
+T {Warm-up foot release} 2000 150 0 0 0.4 0.4 {}
+L 4 2000 190 2800 190 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 300 0 0 {name=MWSLOW L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2000 300 0 0 {name=l176 lab=WARM_GATE}
+C {lab_pin.sym} 2040 270 0 1 {name=l177 lab=WARM_FOOT}
+C {lab_pin.sym} 2040 300 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 2040 330 0 1 {name=l179 lab=WARM_LOW}
+T {opens the divider within a few hundred ns
+after EN_NIC, which no step on OUT follows} 1960 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2320 300 0 0 {name=MWUP L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2300 300 0 0 {name=l180 lab=EN_NIC}
+C {lab_pin.sym} 2340 270 0 1 {name=l181 lab=VDD}
+C {lab_pin.sym} 2340 300 0 1 {name=l182 lab=VDD}
+C {lab_pin.sym} 2340 330 0 1 {name=l183 lab=WARM_GATE}
+T {recharges the gate at EN_NIC low. L 0.35 keeps
+its leakage off the diode} 2260 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 300 0 0 {name=MWDIODE L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 300 0 0 {name=l184 lab=WARM_GATE}
+C {lab_pin.sym} 2640 270 0 1 {name=l185 lab=WARM_GATE}
+C {lab_pin.sym} 2640 300 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 2640 330 0 1 {name=l187 lab=WARM_SW}
+T {one thirty-third of MWSLOW, whose current
+then falls as the diode's discharge slows} 2560 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2620 450 0 0 {name=MWSW L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 450 0 0 {name=l188 lab=EN_NIC}
+C {lab_pin.sym} 2640 420 0 1 {name=l189 lab=WARM_SW}
+C {lab_pin.sym} 2640 450 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 2640 480 0 1 {name=l191 lab=VSS}
+T {cuts the diode while EN_NIC is low} 2560 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2320 450 0 0 {name=CWARM model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2320 420 0 1 {name=l192 lab=WARM_GATE}
+C {lab_pin.sym} 2320 480 0 1 {name=l193 lab=VSS}
+T {1 pF, sets the fall of WARM_GATE} 2260 510 0 0 0.2 0.2 {}

@@ -89,6 +89,30 @@ in the sequencer's own benches and flow, and the model's in its testbench.
      - Too weak against the first stage's output current.
      - A 3 um clamp holds the first stage within 0.83 V (tt) to 0.89 V
        (ss_cold) of its tail.
+   * - With the warm-up divider raised tenfold, to 79 kohm units, the
+       held-line re-wake rose by about 10 mV at every corner, to 59.98 mV at
+       OUT at ff_hot against 60 mV, and the wake grew by 36 ns to 53 ns
+       (signoff run of line_driver.toml, converter core extracted).
+     - SENSE sits at OUT in power-down, because the attenuator's foot is
+       open, and at EN_MAIN its 2 pF bypass must discharge through the
+       divider's tap, now 60 kohm instead of 6 kohm. Meanwhile the warmed
+       amplifier can drive NOUT above OUT through C_N. The internal nodes
+       were not recorded, so this cause is inferred from the timing.
+     - The divider keeps its 8 kohm units and is cut after EN_NIC instead.
+       MWSLOW, in series with its foot, has its gate discharged by a diode
+       into 1 pF. Within 300 ns of EN_NIC the divider's current falls to
+       3 uA to 5 uA over the corners, from 16 uA to 20 uA, and it goes on
+       falling as the discharge slows, to 0.3 uA to 1.1 uA over the last
+       0.5 us of the whole bench (scratch runs of that bench, probed at the
+       divider's foot).
+   * - Cutting the warm-up divider left the supply current unchanged: 1.049
+       mA at tt and 1.728 mA at ff_hot in the whole bench (signoff sim at the
+       four corners, converter core extracted).
+     - The main amplifier's output source M7 runs at a fixed current and M6
+       sinks whatever the load on OUT does not take, so the divider's
+       current was never drawn from VDD in addition.
+     - None in this block. The supply current falls only when M7 is sized
+       again.
 
 1.3 Sequencer and always-on cells
 ---------------------------------

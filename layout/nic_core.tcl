@@ -30,7 +30,11 @@ set mos_table {
     MATTSW    nfet  1     0.15  1    ATT_FOOT     EN_MAIN      VSS          VSS
     MJOIN1    nfet  1     0.15  1    SENSE        EN_MAIN      JOIN         VSS
     MJOIN2    nfet  1     0.15  1    JOIN         NIC_OFF      WARM_TAP     VSS
-    MWFOOT    nfet  10    0.15  2    WARM_FOOT    EN_MAIN      VSS          VSS
+    MWFOOT    nfet  10    0.15  2    WARM_LOW     EN_MAIN      VSS          VSS
+    MWSLOW    nfet  10    0.15  2    WARM_FOOT    WARM_GATE    WARM_LOW     VSS
+    MWUP      pfet  1     0.35  1    WARM_GATE    EN_NIC       VDD          VDD
+    MWDIODE   nfet  1     0.5   1    WARM_GATE    WARM_GATE    WARM_SW      VSS
+    MWSW      nfet  1     0.15  1    WARM_SW      EN_NIC       VSS          VSS
 }
 
 # Resistor ends: near and far, which are left and right in the attenuator.
@@ -45,10 +49,10 @@ set res_table {
     RATT2     0p35  200   ATT1         ATT2
     RATT3     0p35  200   SENSE        ATT2
     RATT4     0p35  200   SENSE        ATT_FOOT
-    RWARM1    0p35  80    OUT          WARM1
-    RWARM2    0p35  80    WARM2        WARM1
-    RWARM3    0p35  80    WARM_TAP     WARM2
-    RWARM4    0p35  79.92 WARM_TAP     WARM_FOOT
+    RWARM1    1p41  33.5  OUT          WARM1
+    RWARM2    1p41  33.5  WARM2        WARM1
+    RWARM3    1p41  33.5  WARM_TAP     WARM2
+    RWARM4    1p41  32.9  WARM_TAP     WARM_FOOT
 }
 
 # MIM units: side, side, top plate, bottom plate (met3)
@@ -60,6 +64,7 @@ set cap_table {
     CN2       29.5  29.5  OUT          NLOAD
     CATT1     22    22    SENSE        OUT
     CATT2     22    22    SENSE        OUT
+    CWARM     22    22    WARM_GATE    VSS
 }
 
 # Bus tracks, top to bottom. The control nets lie nearest the device rows
@@ -68,7 +73,8 @@ set cap_table {
 set tracks {
     NIC_OFF EN_NIC MAIN_OFF EN_MAIN VDD STAGE1 MIRROR TAIL VSS NOUT
     OUTPUT_GATE IBIAS JOIN SENSE FEEDBACK WARM_TAP NLOAD OUT RATIO_FOOT
-    ATT_FOOT WARM_FOOT RATIO1 RATIO2 ATT1 ATT2 WARM1 WARM2
+    ATT_FOOT WARM_FOOT RATIO1 RATIO2 ATT1 ATT2 WARM1 WARM2 WARM_GATE WARM_LOW
+    WARM_SW
 }
 set ports {VDD VSS OUT NOUT NLOAD IBIAS EN_MAIN EN_NIC}
 
@@ -524,7 +530,8 @@ foreach {name unit nets} {
 }
 set bar_reach 1.8
 set row2_top [lindex [extent mpairn_a] 3]
-foreach name {MTAIL MDIODE MSOURCE MINVP MINVN MINV2P MINV2N MTIE MATTSW MFOOT MWFOOT} {
+foreach name {MTAIL MDIODE MSOURCE MINVP MINVN MINV2P MINV2N MTIE MATTSW MFOOT MWFOOT MWSLOW
+              MWUP MWDIODE MWSW} {
     set x [expr {[mos $name $x $row2] + $gap}]
     set row2_top [expr {max($row2_top, [lindex [extent [string tolower $name]] 3])}]
 }
@@ -533,7 +540,7 @@ foreach name {MTAIL MDIODE MSOURCE MINVP MINVN MINV2P MINV2N MTIE MATTSW MFOOT M
 # where SENSE starts, and CGATE over MSOURCE.
 set row3 [expr {$row2_top + 2 * $gap}]
 set x 0.0
-foreach name {CATT1 CATT2 CGATE CN1 CN2} {
+foreach name {CATT1 CATT2 CGATE CN1 CN2 CWARM} {
     set x [expr {[mim $name $x $row3] + $gap}]
 }
 
@@ -548,19 +555,14 @@ foreach name {DUMMY_ATT1 RATT1 RATT2 RATT4 RATT3 DUMMY_ATT2} {
 set attenuator_right [lindex [extent dummy_att2] 2]
 
 # Ratio and warm-up rows under the attenuator, each interdigitated with a
-# dummy at each end, with RGATE between them. The lower unit sits inside the
-# row and its tap faces the bus, so FEEDBACK and WARM_TAP stay short.
+# dummy at each end. The lower unit sits inside the row and its tap faces
+# the bus, so FEEDBACK and WARM_TAP stay short.
 set row4 [expr {$y - $gap}]
 set x [expr {$stub + 8.0}]
 foreach {row order} {
     RATIO  {RRATIO1 RRATIO2 RRATIO4 RRATIO3}
-    RGATE  {}
     WARM   {RWARM1 RWARM2 RWARM4 RWARM3}
 } {
-    if {$order eq ""} {
-        set x [expr {[resistor $row $x $row4] + $gap}]
-        continue
-    }
     set dummy [list [lindex $order 0] VSS VSS]
     foreach name [list DUMMY_${row}1 {*}$order DUMMY_${row}2] {
         set nets [expr {[string match DUMMY* $name] ? $dummy : ""}]
@@ -568,6 +570,7 @@ foreach {row order} {
     }
     set x [expr {$x + $gap}]
 }
+resistor RGATE $x $row4
 
 # ----------------------------------------------------------------------------
 # bus and ports
