@@ -91,7 +91,7 @@ in the sequencer's own benches and flow, and the model's in its testbench.
        (ss_cold) of its tail.
    * - With the warm-up divider raised tenfold, to 79 kohm units, the
        held-line re-wake rose by about 10 mV at every corner, to 59.98 mV at
-       OUT at ff_hot against 60 mV, and the wake grew by 36 ns to 53 ns
+       OUT at ff_hot against 60 mV, and the wake grew by 39 ns to 53 ns
        (signoff run of line_driver.toml, converter core extracted).
      - SENSE sits at OUT in power-down, because the attenuator's foot is
        open, and at EN_MAIN its 2 pF bypass must discharge through the
