@@ -23,7 +23,7 @@ MISMATCH = ROOT / "build" / "signoff" / "mismatch" / "spec" / "values.csv"
 EXTRA = ROOT / "build" / "datasheet" / "corners"
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off"]
+EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off", "soft_start"]
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 PD_RELEASE_US = 0.2   # PD falls at 200 ns in tb/whole.spice
 
@@ -159,12 +159,13 @@ def list_table(header, rows, widths):
     return "\n".join(lines)
 
 
-def per_corner(title, unit_rows, runs):
-    """One row a figure, one column a corner."""
+def per_corner(title, unit_rows, runs, suffix=""):
+    """One row a figure, one column a corner. The suffix names the run folders
+    of a row with conditions of its own, such as tt_vref_dc_0.4."""
     rows = []
     for label, unit, bench, name, scale, source in unit_rows:
-        rows.append([label, unit] + [number(runs(bench).figure(bench, corner, name) * scale) for corner in CORNERS]
-                    + [source])
+        rows.append([label, unit] + [number(runs(bench).figure(bench, corner + suffix, name) * scale)
+                                     for corner in CORNERS] + [source])
     return list_table([title, "Unit"] + CORNERS + ["Run"], rows, [34, 8, 9, 9, 9, 9, 22])
 
 
@@ -350,6 +351,23 @@ def main():
             ("Wake, model", "us", "model", "model_wake_us", 1.0, f"model; {RUN_SIGNOFF} (model)"),
             ("Wake, transistors", "us", "model", "transistor_wake_us", 1.0, f"extracted core; {RUN_SIGNOFF} (model)"),
             ("Wake error, model less transistors", "%", "model", "wake_error_pct", 1.0, f"{RUN_SIGNOFF} (model)"),
+        ], runs),
+        "low_reference": per_corner("Reference at 0.4 V", [
+            ("Unity-gain bandwidth into the line", "MHz", "loop", "ugb_hz", 1e-6, source + " (loop)"),
+            ("Main-loop phase margin", "deg", "loop", "pm_deg", 1.0, source + " (loop)"),
+            ("Converter loop phase margin", "deg", "nic_loop", "pm_deg", 1.0, source + " (nic_loop)"),
+            ("Cancelled capacitance at 5 MHz", "pF", "nic_ac", "c_cancel_pf", 1.0, source + " (nic_ac)"),
+            ("Lowest net load, 0.1 MHz to 100 MHz", "pF", "nic_ac", "c_net_pf", 1.0, source + " (nic_ac)"),
+        ], runs, suffix="_vref_dc_0.4"),
+        "dead_supply": per_corner("VDD at 0 V, line held at 0.6 V, 125 C", [
+            ("Current from the reference and line holder", "uA", "pd", "backdrive_ua", 1.0, source + " (pd)"),
+            ("Current into the dead supply", "uA", "pd", "backdrive_vdd_ua", 1.0, source + " (pd)"),
+        ], runs, suffix="_temp_125"),
+        "soft_start": per_corner("Far end less VREF", [
+            ("VREF at 0.10 V", "mV", "soft_start", "error_100_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
+            ("VREF at 0.15 V", "mV", "soft_start", "error_150_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
+            ("VREF at 0.20 V", "mV", "soft_start", "error_200_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
+            ("VREF at 0.40 V", "mV", "soft_start", "error_400_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
         ], runs),
         "sequencer": sequencer(signoff),
         "layout": layout(),
