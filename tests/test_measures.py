@@ -176,6 +176,36 @@ def test_window_error_picks_larger_side(tmp_path, up, down, worst):
 
 
 # ----------------------------------------------------------------------------
+# start point
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("offset", [0, 0.5e-3, -0.5e-3])
+def test_start_point_at_dc(tmp_path, offset):
+    values, failed = run_case(tmp_path, "start_point", offset=offset)
+    assert not failed
+    assert values["node_mv"] == pytest.approx(600 + offset*1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_start_point_off_target_fails(tmp_path, offset):
+    values, failed = run_case(tmp_path, "start_point", offset=offset)
+    assert failed
+    assert "node_mv" not in values
+
+
+def test_start_point_without_dc_solution_fails(tmp_path):
+    values, failed = run_case(tmp_path, "start_point", broken=1)
+    assert failed
+    assert "node_mv" not in values
+
+
+@pytest.mark.parametrize("drop", ["let start_sig", "let start_tol"])
+def test_start_point_missing_input_fails(tmp_path, drop):
+    values, failed = run_case(tmp_path, "start_point", drop=drop)
+    assert failed
+    assert "node_mv" not in values
+
+
+# ----------------------------------------------------------------------------
 # delivered current
 # ----------------------------------------------------------------------------
 def test_delivered_counts_leak_into_line(tmp_path):
