@@ -108,7 +108,7 @@ T {about 2.3 kohm, puts the zero in the
 left half plane near 40 MHz} 1240 -20 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 150 0 0 {name=CC W=32.2 L=32.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 120 0 1 {name=l44 lab=NZ}
+C {lab_pin.sym} 1200 120 0 1 {name=l44 lab=NC}
 C {lab_pin.sym} 1200 180 0 1 {name=l45 lab=OUT}
 T {2.1 pF for 9.3 MHz crossover;
 bottom plate on OUT} 1240 130 0 0 0.2 0.2 {}
@@ -195,6 +195,21 @@ C {lab_pin.sym} 620 800 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 620 830 0 1 {name=l97 lab=VR}
 T {opens at EN} 500 860 0 0 0.2 0.2 {}
 
+T {---- Miller path switch ----} 960 1000 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1100 0 0 {name=MCS L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 1100 0 0 {name=l108 lab=EN}
+C {lab_pin.sym} 1020 1070 0 1 {name=l109 lab=NZ}
+C {lab_pin.sym} 1020 1100 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 1020 1130 0 1 {name=l111 lab=NC}
+T {closes the Miller path at EN only, so the preset of N1\nmoves no charge through CC into a floating line;\nLVT and 8 um, so its on-resistance stays small beside RZ} 900 1160 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1300 0 0 {name=MCT L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1300 0 0 {name=l112 lab=ENB}
+C {lab_pin.sym} 1020 1270 0 1 {name=l113 lab=NC}
+C {lab_pin.sym} 1020 1300 0 1 {name=l114 lab=VSS}
+C {lab_pin.sym} 1020 1330 0 1 {name=l115 lab=OUT}
+T {shorts CC while EN is low, so however long the\npower-down, CC holds no charge that N1 could leak;\nshorting both plates moves no charge into OUT} 900 1360 0 0 0.2 0.2 {}
+
 T {---- wire loads ----} 1860 -160 0 0 0.25 0.25 {}
 C {capa.sym} 1900 0 0 0 {name=Cw1 value=10f lvs_ignore=open}
 C {lab_pin.sym} 1900 -30 0 1 {name=l58 lab=N1}
@@ -211,4 +226,7 @@ C {lab_pin.sym} 2500 30 0 1 {name=l65 lab=VSS}
 C {capa.sym} 2700 0 0 0 {name=Cw5 value=10f lvs_ignore=open}
 C {lab_pin.sym} 2700 -30 0 1 {name=l66 lab=VSSW}
 C {lab_pin.sym} 2700 30 0 1 {name=l67 lab=VSS}
+C {capa.sym} 2900 0 0 0 {name=Cw6 value=5f lvs_ignore=open}
+C {lab_pin.sym} 2900 -30 0 1 {name=l116 lab=NC}
+C {lab_pin.sym} 2900 30 0 1 {name=l117 lab=VSS}
 T {estimated routing} 1860 60 0 0 0.2 0.2 {}

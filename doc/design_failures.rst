@@ -273,3 +273,35 @@ not kept.
        an amplifier node. The largest control coupling into a quiet node is
        1.2 fF (EN_MAIN to the output source's gate), read from the extracted
        netlist, and the cell is 221 x 181 um.
+
+1.7 Wake after a long power-down
+--------------------------------
+
+The failure below was found with the long_pd bench, which wakes the macro
+from the DC operating point of power-down with the line at 0.6 V, either
+floating or held at its far end until 24 ns before EN_MAIN. Its figures are
+the largest excursion of OUT from its settled value, from signoff sim of that
+bench with the converter core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - After a long power-down OUT rose by 108.1 mV at tt, 96.0 mV at
+       ss_cold, 117.7 mV at ss_hot and 113.5 mV at ff_hot with the line
+       floating. With the far end held until just before EN_MAIN it still
+       moved by 47.7 mV to 68.3 mV.
+     - N1 floats in power-down and leaks to its DC value, 0.4 mV to 74 mV.
+       The preset at EN_BIAS lifts it to VR, about 0.55 V, and CC (2.07 pF)
+       couples the step into the floating line. The rewake bench did not
+       show it, because its power-downs last at most 1.1 us.
+     - MCS opens the Miller path between RZ and CC while EN is low, and MCT
+       shorts CC from its top plate NC to OUT in that time. The preset then
+       moves no charge into the line, CC holds no charge that could leak,
+       and shorting both plates leaves OUT where it is. CC takes its charge
+       at EN_MAIN with the loop live. The excursion is now 44.1 mV to
+       48.4 mV over the four corners, floating or held. What remains is the
+       sag of NLOAD after EN_MAIN and the footer's kick, as in a re-wake.
