@@ -279,9 +279,9 @@ not kept.
 
 The failure below was found with the long_pd bench, which wakes the macro
 from the DC operating point of power-down with the line at 0.6 V, either
-floating or held at its far end until 24 ns before EN_MAIN. Its figures are
-the largest excursion of OUT from its settled value, from signoff sim of that
-bench with the converter core extracted.
+floating or held at its far end until about 25 ns before EN_MAIN. Its figures
+are the largest excursion of OUT from its settled value, from signoff sim of
+that bench with the converter core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +295,8 @@ bench with the converter core extracted.
        floating. With the far end held until just before EN_MAIN it still
        moved by 47.7 mV to 68.3 mV.
      - N1 floats in power-down and leaks to its DC value, 0.4 mV to 74 mV.
-       The preset at EN_BIAS lifts it to VR, about 0.55 V, and CC (2.07 pF)
-       couples the step into the floating line. The rewake bench did not
+       The preset at EN_BIAS lifts it to VR (0.55 V at ff_hot), and CC
+       (2.07 pF) couples the step into the floating line. The rewake bench did not
        show it, because its power-downs last at most 1.1 us.
      - MCS opens the Miller path between RZ and CC while EN is low, and MCT
        shorts CC from its top plate NC to OUT in that time. The preset then
@@ -305,3 +305,14 @@ bench with the converter core extracted.
        at EN_MAIN with the loop live. The excursion is now 44.1 mV to
        48.4 mV over the four corners, floating or held. What remains is the
        sag of NLOAD after EN_MAIN and the footer's kick, as in a re-wake.
+       Because CC shares its charge with N1 at EN_MAIN, the preset now
+       counts for less. With the replica MRN drawn at 67 um the 300 ns
+       re-wake reaches 54.1 mV at ff_hot, and the planted fault
+       main_preset_replica_wide is no longer caught by rewake_long_out.
+   * - Closing the Miller path at EN_BIAS instead, with CC shorted only
+       while EN_BIAS is low, left 65.8 mV at OUT at ff_hot after a long
+       power-down with the line floating, and 65.6 mV with it held.
+     - CC then takes its charge at the preset, so the wake at EN_MAIN
+       starts much as in the landed circuit. The cause was not traced
+       further.
+     - Dropped. MCS closes at EN.

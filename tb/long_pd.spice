@@ -32,7 +32,7 @@ rbleed_held far_held 0 100meg
 
 * Line holders, off-macro. Both hold their far end at 0.6 V in the operating
 * point, so that the wake starts from the DC power-down state. The first lets
-* go at once; the second 24 ns before EN_MAIN (0.825 us), as in rewake.
+* go at once; the second about 25 ns before EN_MAIN (0.825 us), as in rewake.
 vhold hold 0 {0.6 + 0}
 vhold_float hold_float_on 0 pwl(0 1 1n 1 1.001n 0)
 vhold_held  hold_held_on  0 pwl(0 1 801n 1 801.001n 0)
