@@ -296,8 +296,8 @@ that bench with the converter core extracted.
        moved by 47.7 mV to 68.3 mV.
      - N1 floats in power-down and leaks to its DC value, 0.4 mV to 74 mV.
        The preset at EN_BIAS lifts it to VR (0.55 V at ff_hot), and CC
-       (2.07 pF) couples the step into the floating line. The rewake bench did not
-       show it, because its power-downs last at most 1.1 us.
+       (2.07 pF) couples the step into the floating line. The rewake
+       bench did not show it, because its power-downs last at most 1.1 us.
      - MCS opens the Miller path between RZ and CC while EN is low, and MCT
        shorts CC from its top plate NC to OUT in that time. The preset then
        moves no charge into the line, CC holds no charge that could leak,
