@@ -88,7 +88,12 @@ if start_float * start_held
   .include measure/window_error.ctl
   let held_peak_far_mv = window_error*1e3
 
-  print n1_start_mv idd_start_ua
+  * N1 at the end of the preset, against its settled value
+  meas tran preset_n1 find v(xfloat.xcore.xmain.n1) at=810n
+  meas tran settled_n1 find v(xfloat.xcore.xmain.n1) at=2.2u
+  let preset_error_mv = abs(preset_n1 - settled_n1)*1e3
+
+  print n1_start_mv idd_start_ua preset_error_mv
   print float_peak_out_mv float_peak_far_mv held_peak_out_mv held_peak_far_mv
 end
 .endc
