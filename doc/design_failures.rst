@@ -307,8 +307,11 @@ that bench with the converter core extracted.
        sag of NLOAD after EN_MAIN and the footer's kick, as in a re-wake.
        Because CC shares its charge with N1 at EN_MAIN, the preset now
        counts for less. With the replica MRN drawn at 67 um the 300 ns
-       re-wake reaches 54.1 mV at ff_hot, and the planted fault
+       re-wake reaches 54.1 mV at ff_hot, so the planted fault
        main_preset_replica_wide is no longer caught by rewake_long_out.
+       The row long_pd_preset now holds N1 at the end of the preset within
+       30 mV of its settled value (0.7 mV to 5.1 mV as drawn), and the fault
+       moves it by 95 mV to 159 mV.
    * - Closing the Miller path at EN_BIAS instead, with CC shorted only
        while EN_BIAS is low, left 65.8 mV at OUT at ff_hot after a long
        power-down with the line floating, and 65.6 mV with it held.
