@@ -2,7 +2,7 @@
 # Makefile  build, simulate and sign off the bias-line driver
 # ============================================================================
 SHELL      := bash
-CELLS      := bias_core main_amp nic_core seq_power
+CELLS      := bias_core main_amp nic_core seq_power supply_good
 BUILD      := build
 XSCHEM     := xschem -n -s -q -x --rcfile cells/xschemrc
 SIM_NETS   := $(CELLS:%=$(BUILD)/netlist/%.spice)
