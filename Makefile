@@ -14,7 +14,7 @@ CONFIGS    := $(CONFIG) signoff/nic_core.toml
 # Yosys's abc can hang under a long TMPDIR.
 export TMPDIR := /tmp
 
-.PHONY: all deps netlists seq sim crossings mismatch datasheet test pytest signoff pending clean
+.PHONY: all deps netlists seq sim crossings mismatch ramp_slow datasheet test pytest signoff pending clean
 
 all: netlists seq layout
 
@@ -93,6 +93,17 @@ mismatch: deps all
 	{ awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); cat tb/mismatch.rows.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/mismatch/mismatch.toml
 	signoff validate $(BUILD)/mismatch/mismatch.toml
 	signoff sim $(BUILD)/mismatch/mismatch.toml $(MISMATCH_RUNS) --samples 10 -j 2 --out $(MISMATCH_OUT)
+
+# The wake on a 100 us supply ramp at tt, which is too long for CI. The
+# locked corners are joined with the benches and cells of the sign-off
+# configuration and the slow ramp's own bench.
+RAMP_SLOW_OUT := $(BUILD)/signoff/ramp_slow
+
+ramp_slow: deps all
+	@mkdir -p $(BUILD)/ramp_slow
+	{ awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; cat tb/ramp_slow.toml; } > $(BUILD)/ramp_slow/ramp_slow.toml
+	signoff validate $(BUILD)/ramp_slow/ramp_slow.toml
+	signoff sim $(BUILD)/ramp_slow/ramp_slow.toml ramp_slow --corner tt --samples 0 -j 1 --out $(RAMP_SLOW_OUT)
 
 # The datasheet, doc/datasheet.rst, with its tables and curves. The sign-off
 # and mismatch runs are made again when they are older than the sources.

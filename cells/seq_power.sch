@@ -20,6 +20,7 @@ C {opin.sym} -1000 -440 0 0 {name=p12 lab=EN_BIAS}
 C {opin.sym} -1000 -400 0 0 {name=p13 lab=EN_MAIN}
 C {opin.sym} -1000 -360 0 0 {name=p14 lab=EN_NIC}
 C {opin.sym} -1000 -320 0 0 {name=p15 lab=RDY}
+C {ipin.sym} -1000 -280 0 0 {name=p16 lab=VDD_LOW}
 T {Power-down polarity} -80 -640 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 0 -560 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 -560 0 0 {name=l1 sig_type=std_logic lab=PD}
@@ -70,11 +71,12 @@ C {lab_pin.sym} -60 -20 0 0 {name=l24 sig_type=std_logic lab=SEQ_VDD}
 C {lab_pin.sym} -60 20 0 0 {name=l25 sig_type=std_logic lab=PDB}
 C {lab_pin.sym} 60 0 0 1 {name=l26 sig_type=std_logic lab=RAILN}
 T {PDB on the lower device cuts the stack while the rail floats} -60 40 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor2_1.sym} 200 0 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 140 -20 0 0 {name=l27 sig_type=std_logic lab=RAILN}
-C {lab_pin.sym} 140 20 0 0 {name=l28 sig_type=std_logic lab=PD}
+C {sky130_stdcells/nor3_1.sym} 200 0 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 140 -40 0 0 {name=l27 sig_type=std_logic lab=RAILN}
+C {lab_pin.sym} 140 0 0 0 {name=l28 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 140 40 0 0 {name=l52 sig_type=std_logic lab=VDD_LOW}
 C {lab_pin.sym} 260 0 0 1 {name=l29 sig_type=std_logic lab=SEQ_RSTN}
-T {minimum size, drives two reset pins and the clamps} 140 40 0 0 0.2 0.2 {}
+T {minimum size, drives two reset pins and the clamps; VDD_LOW holds both until the supply is good} 140 60 0 0 0.2 0.2 {}
 C {capa.sym} 800 0 0 0 {name=C3 m=1 value=5f lvs_ignore=open}
 C {lab_pin.sym} 800 -30 0 1 {name=l30 sig_type=std_logic lab=SEQ_RSTN}
 C {lab_pin.sym} 800 30 0 1 {name=l31 sig_type=std_logic lab=VSS}

@@ -18,7 +18,7 @@ C {lab_pin.sym} -320 -860 0 0 {name=l1 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -280 -890 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -280 -830 0 1 {name=l3 sig_type=std_logic lab=SUP}
 C {lab_pin.sym} -280 -860 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {HVT, cuts the divider and the sense branch in power-down; 1 um drops under 1 mV at 2 uA} -260 -900 0 0 0.2 0.2 {}
+T {HVT, cuts the divider and the sense branch in power-down so that IPD is unchanged} -260 -900 0 0 0.2 0.2 {}
 T {---- divider ----} -400 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -660 0 0 {name=RT1 W=0.35 L=219 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -690 0 1 {name=l5 sig_type=std_logic lab=SUP}
@@ -64,7 +64,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 -660 0 0 {name=RT11 W=0.35 L=219 model=res_
 C {lab_pin.sym} 900 -690 0 1 {name=l35 sig_type=std_logic lab=DT10}
 C {lab_pin.sym} 900 -630 0 1 {name=l36 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 880 -660 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {eleven of thirteen equal units above TAP: the trip is the sense device's VSG over 0.82; 219 um units give about 3 Mohm in all, 0.7 uA at 1.98 V} -300 -600 0 0 0.2 0.2 {}
+T {11 of 13.4 equal units above TAP put the trip at the sense device's VSG over 0.82; 219 um units make about 3 Mohm, under 0.7 uA at 1.98 V} -300 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -500 0 0 {name=RB1 W=0.35 L=219 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -530 0 1 {name=l38 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} -300 -470 0 1 {name=l39 sig_type=std_logic lab=DB1}
@@ -73,7 +73,7 @@ C {sky130_fd_pr/res_high_po.sym} -180 -500 0 0 {name=RB2 W=0.35 L=219 model=res_
 C {lab_pin.sym} -180 -530 0 1 {name=l41 sig_type=std_logic lab=DB1}
 C {lab_pin.sym} -180 -470 0 1 {name=l42 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} -200 -500 0 0 {name=l43 sig_type=std_logic lab=VSS}
-T {same unit as above, so the ratio holds over the corners} -300 -440 0 0 0.2 0.2 {}
+T {same unit as above, so that the ratio holds over the corners} -300 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=RH W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -530 0 1 {name=l44 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 100 -470 0 1 {name=l45 sig_type=std_logic lab=VSS}
@@ -90,7 +90,7 @@ C {lab_pin.sym} -320 -260 0 0 {name=l51 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} -280 -290 0 1 {name=l52 sig_type=std_logic lab=SUP}
 C {lab_pin.sym} -280 -230 0 1 {name=l53 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -280 -260 0 1 {name=l54 sig_type=std_logic lab=VDD}
-T {long L holds the threshold in strong inversion at 0.25 uA, which halves its temperature spread, and keeps mismatch near 5 mV} -260 -300 0 0 0.2 0.2 {}
+T {L = 4 keeps 0.25 uA in strong inversion, where VSG spreads about half as much over temperature as at L = 0.35, and holds mismatch down} -260 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -260 0 0 {name=RC1 W=0.35 L=900 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -290 0 1 {name=l55 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -100 -230 0 1 {name=l56 sig_type=std_logic lab=DC1}
@@ -103,12 +103,12 @@ C {sky130_fd_pr/res_high_po.sym} 140 -260 0 0 {name=RC3 W=0.35 L=900 model=res_h
 C {lab_pin.sym} 140 -290 0 1 {name=l61 sig_type=std_logic lab=DC2}
 C {lab_pin.sym} 140 -230 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 -260 0 0 {name=l63 sig_type=std_logic lab=VSS}
-T {about 2.8 Mohm: the sense device trips the inverter near 0.25 uA and draws 0.7 uA at 1.98 V once on} -100 -200 0 0 0.2 0.2 {}
+T {about 2.8 Mohm, so that the sense device trips x1 near 0.25 uA and draws under 0.8 uA at 1.98 V} -100 -200 0 0 0.2 0.2 {}
 T {---- output ----} -400 -120 0 0 0.25 0.25 {}
 C {sky130_stdcells/inv_1.sym} -300 -40 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -340 -40 0 0 {name=l64 sig_type=std_logic lab=SENSE}
 C {lab_pin.sym} -260 -40 0 1 {name=l65 sig_type=std_logic lab=VDD_LOW}
-T {minimum size, the sense node settles in a few hundred ns} -340 -10 0 0 0.2 0.2 {}
+T {minimum size, its threshold sets the trip current} -340 -10 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 0 -40 0 0 {name=x2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -40 -40 0 0 {name=l66 sig_type=std_logic lab=VDD_LOW}
 C {lab_pin.sym} 40 -40 0 1 {name=l67 sig_type=std_logic lab=GOOD}

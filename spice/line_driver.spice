@@ -7,8 +7,9 @@
 xcore  VDD VSS VREF OUT OUT NLOAD NLOAD EN_BIAS EN_MAIN EN_NIC  ald_core
 
 * always-on cells and sequencer
+xgood  VDD VSS PD VDD_LOW  supply_good
 xpower VDD VSS PD CLK SEQ_VDD SEQ_CLK SEQ_RSTN SEQ_BIAS SEQ_MAIN SEQ_NIC
-+      SEQ_RDY EN_BIAS EN_MAIN EN_NIC RDY  seq_power
++      SEQ_RDY EN_BIAS EN_MAIN EN_NIC RDY VDD_LOW  seq_power
 xseq   SEQ_VDD VSS SEQ_CLK SEQ_RSTN SEQ_BIAS SEQ_MAIN SEQ_NIC SEQ_RDY  seq
 
 * estimated wire loads of the enables
