@@ -273,3 +273,27 @@ not kept.
        an amplifier node. The largest control coupling into a quiet node is
        1.2 fF (EN_MAIN to the output source's gate), read from the extracted
        netlist, and the cell is 221 x 181 um.
+
+1.7 Supply-good wake
+--------------------
+
+The failures below were met in the ramp bench on the schematic at ss_cold,
+in runs made during design and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - RDY appeared to rise at VDD = 0.60 V on the 10 us ramp.
+     - Below about 0.55 V RDY floats near half of VDD with no device
+       conducting, and the first threshold, half of VDD with an offset
+       below 0.6 V, met it where the offset ended.
+     - RDY is judged against 80% of VDD plus 50 mV, which a floating output
+       never reaches.
+   * - The far end's settling measure failed at the end of the run.
+     - The last time point of the transient fell short of 16 us, where the
+       settling window closed.
+     - The transient runs to 16.1 us, past the measurement windows.
