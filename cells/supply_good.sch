@@ -64,7 +64,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 -660 0 0 {name=RT11 W=0.35 L=219 model=res_
 C {lab_pin.sym} 900 -690 0 1 {name=l35 sig_type=std_logic lab=DT10}
 C {lab_pin.sym} 900 -630 0 1 {name=l36 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 880 -660 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {11 of 13.4 equal units above TAP put the trip at the sense device's VSG over 0.82; 219 um units make about 3 Mohm, under 0.7 uA at 1.98 V} -300 -600 0 0 0.2 0.2 {}
+T {11 of 13.4 equal units above TAP put the trip at the sense device's VSG over 0.82; 219 um units make about 3 Mohm, about 0.7 uA at 1.98 V} -300 -600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -500 0 0 {name=RB1 W=0.35 L=219 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -530 0 1 {name=l38 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} -300 -470 0 1 {name=l39 sig_type=std_logic lab=DB1}
