@@ -277,8 +277,9 @@ not kept.
 1.7 Supply-good wake
 --------------------
 
-The failures below were met in the ramp bench on the schematic at ss_cold,
-in runs made during design and not kept.
+The failures below were met in the supply_good, whole, rewake and ramp
+benches on the schematic (converter core extracted), in runs made during
+design with ``signoff sim`` and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +288,20 @@ in runs made during design and not kept.
    * - Failure
      - Cause
      - Fix
+   * - The first detector released at 1.285 V at ss_hot and 1.276 V at
+       ff_hot, below 1.30 V, the lowest supply at which the rewake bench was
+       seen to meet its rows at those corners. At ss_hot the held-line
+       re-wake reaches 68.4 mV at 1.2 V, and at ff_hot 84.1 mV at 1.0 V,
+       against 60 mV.
+     - Its sense device, 0.42/4 um at 0.25 uA, is in moderate inversion,
+       where its source-gate voltage falls by 13% from ss_cold to ss_hot.
+       The whole bench alone had put the lowest good supply at 1.0 V
+       (ss_hot) and 0.9 V (ff_hot); the re-wakes of the rewake bench need
+       more.
+     - The sense device is 0.42/12 um, in strong inversion at the same
+       current, with a 16-unit divider. The rising trip now falls by 6% from
+       ss_cold to ss_hot: 1.489 / 1.523 / 1.439 / 1.405 V at tt / ss_cold /
+       ss_hot / ff_hot.
    * - RDY appeared to rise at VDD = 0.60 V on the 10 us ramp.
      - Below about 0.55 V RDY floats near half of VDD with no device
        conducting, and the first threshold, half of VDD with an offset
