@@ -312,3 +312,9 @@ design with ``signoff sim`` and not kept.
      - The last time point of the transient fell short of 16 us, where the
        settling window closed.
      - The transient runs to 16.1 us, past the measurement windows.
+   * - The model bench gave no value for model_settle at any corner in the
+       sign-off run.
+     - Its own copy of the whole bench includes the macro, and supply_good
+       was not among the cells that the bench lists, so that deck stopped
+       on an unknown subcircuit.
+     - supply_good is listed in the model bench's cells.
