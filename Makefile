@@ -72,13 +72,18 @@ sim: deps all
 # Crossings of the specification's ranges that CI does not run. The corner
 # list is joined with the benches and cells of the sign-off configuration.
 CROSSINGS  := ff_cold,ff_hot_low,ss_low_cold,ss_low_hot
-CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole pd rewake
+CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole pd rewake long_pd supply_good ramp
 CROSS_OUT  := $(BUILD)/signoff/crossings
+
+# Rows tied to named corners of their own are left out of the crossings.
+export DROP_CORNER_ROWS := /^\[\[spec\]\]/ { block = $$0 "\n"; inside = 1; next } \
+    inside && /^$$/ { if (block !~ /corners/) printf "%s", block; print; inside = 0; next } \
+    inside { block = block $$0 "\n"; next } { print }
 
 # One run of all benches, because each run empties its out folder first.
 crossings: deps all
 	@mkdir -p $(BUILD)/cross
-	{ cat tb/crossings.corners.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/cross/crossings.toml
+	{ cat tb/crossings.corners.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d' | awk "$$DROP_CORNER_ROWS"; } > $(BUILD)/cross/crossings.toml
 	signoff sim $(BUILD)/cross/crossings.toml $(CROSS_RUNS) --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSS_OUT)
 
 # Mismatch samples of the loop and settling benches at every locked corner,

@@ -377,6 +377,19 @@ def main():
             ("VREF at 0.20 V", "mV", "soft_start", "error_200_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
             ("VREF at 0.40 V", "mV", "soft_start", "error_400_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
         ], runs),
+        "supply_good": per_corner("Supply-good detector", [
+            ("Rising trip", "V", "supply_good", "trip_rise_v", 1.0, source + " (supply_good)"),
+            ("Falling trip", "V", "supply_good", "trip_fall_v", 1.0, source + " (supply_good)"),
+            ("Hysteresis", "mV", "supply_good", "hysteresis_mv", 1.0, source + " (supply_good)"),
+            ("Current, awake", "uA", "supply_good", "idd_ua", 1.0, source + " (supply_good)"),
+        ], runs),
+        "ramp": per_corner("10 us supply ramp, PD low", [
+            ("VDD at the detector's release", "V", "ramp", "vdd_at_release", 1.0, source + " (ramp)"),
+            ("Peak of OUT above its settled value", "mV", "ramp", "peak_out_mv", 1.0, source + " (ramp)"),
+            ("Peak of the far end above its settled value", "mV", "ramp", "peak_far_mv", 1.0, source + " (ramp)"),
+            ("Release to far end within 1%", "us", "ramp", "wake_from_release_us", 1.0, source + " (ramp)"),
+            ("RDY after the far end's entry into 1%", "us", "ramp", "rdy_after_band_us", 1.0, source + " (ramp)"),
+        ], runs),
         "sequencer": sequencer(signoff),
         "layout": layout(),
     }

@@ -243,11 +243,10 @@ configuration with the converter core extracted.
        released line by 40 mV to 50 mV through Cc, and by up to 115 mV
        together with case 17.
      - medium
-     - Open. Tying N1 to OUT in power-down, tried together with a stiffer
-       replica, made the 300 ns re-wake worse (70 mV at ff_hot) and was
-       dropped. No bench simulates a power-down of 300 us, because its
-       transient costs more than the sign-off run can spend.
-     - none; listed as a limitation in the README
+     - Closed by case 22. Tying N1 to OUT in power-down, tried together
+       with a stiffer replica, made the 300 ns re-wake worse (70 mV at
+       ff_hot) and was dropped.
+     - long_pd bench, rows long_pd_*, every corner
    * - 19
      - The rewake bench was blind: a 1 Mohm bleed and a measure of overshoot
        alone hid dips and slow drifts.
@@ -261,12 +260,120 @@ configuration with the converter core extracted.
        foot MWFOOT is driven by EN_MAIN alone. It draws about 20 uA from OUT
        at ff_hot in the reviewer's deck.
      - low
-     - Open. A foot that is on only between EN_MAIN and EN_NIC needs a
-       second series device and a change to the drawn core. The current is
-       inside the supply-current row, which is judged at tt.
-     - row idd at tt; listed as a limitation in the README
+     - Closed by case 26.
+     - whole bench, row nic_start, every corner
 
 The reviewer also checked, and found sound, the two loops in the warm-up
 state (main loop 69 deg and converter loop 72 deg at ff_hot), the headroom of
 the converter amplifier while NLOAD sags after EN_MAIN (to 0.29 V at ff_hot),
 power-down pulses at any instant of the wake, and the power-down current.
+
+5. Review of the second landed revision
+=======================================
+
+The signed-off revision was read again by a reviewer with no part in the
+design, who simulated stress cases outside the sign-off run at the four
+corners with the converter core extracted. The findings below are the ones
+that this revision answers; the mode findings of the same reading (21, 27,
+28 and 30 to 32) wait for the modes and the drawing. Each row gives the
+figures before the repair from the reviewer's decks or from the new bench on
+the landed circuit, and after it from the runs named. Figures are tt /
+ss_cold / ss_hot / ff_hot unless marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 22
+     - A wake after a long power-down lifted the line. From the DC
+       power-down state, with N1 leaked to 0.4 mV to 74 mV and the line
+       floating at 0.6 V, OUT moved by 108.1 / 96.0 / 117.7 / 113.5 mV
+       (long_pd bench on the landed circuit), and by 59.6 / 47.7 / 65.8 /
+       68.3 mV with the far end held until just before EN_MAIN.
+     - high
+     - The Miller capacitor is switched out of the main amplifier while EN
+       is low (MCS in series with RZ, MCT shorting its top plate to OUT), so
+       the preset of N1 moves no charge into the line and CC holds none that
+       could leak. RZ was kept, because the loop margin with MCS's
+       on-resistance added stays above 55 deg. After: @long_pd_after@.
+     - long_pd bench, rows long_pd_float_out, long_pd_float_far,
+       long_pd_held_out, long_pd_held_far and long_pd_preset, every corner
+   * - 23
+     - With PD low while VDD ramped from 0 V in 10 us, the far end peaked
+       100.6 / 149.0 / 47.9 / 86.6 mV above its settled value and RDY rose
+       0.37 / 0.26 / 0.74 / 0.49 us before the far end entered its 1% band
+       (ramp bench on the landed circuit). On a 100 us ramp at tt RDY rose
+       at 42.8 us, with VDD at 0.77 V.
+     - high
+     - supply_good, an always-on detector gated by PD, holds the
+       sequencer's reset and the enable clamps through seq_power until VDD
+       passes its rising trip. After: @ramp_after@.
+     - ramp bench, rows ramp_peak_out, ramp_peak_far and ramp_rdy_order,
+       every corner; the 100 us ramp by make ramp_slow at tt
+   * - 24
+     - With VDD at 0 V, PD tied to it and the far end held at 0.6 V, the
+       holder drove 74.8 / 65.0 / 65.0 / 85.9 uA into the dead supply at
+       125 C, through M7, whose gate sits at 0 V, and MSW.
+     - medium
+     - No change to the circuit, and the datasheet states the condition with
+       the figure. A tolerant output stage needs M7's well and gate taken to
+       the higher of VDD and OUT, with M7's gate split from IBIAS and a
+       pull-up that must release with EN_BIAS, and the same for the rail
+       switch MSW, all on the main loop's output node. The line is the
+       macro's own output, so another domain holding it while VDD is off is
+       left as a condition of use.
+     - pd bench (backdrive_ua, backdrive_vdd_ua), every corner at 125 C;
+       datasheet section 4.1
+   * - 25
+     - No row ran at VREF = 0.4 V, where at ff_hot the main input pair sits
+       at the edge of saturation and the crossover falls from 12.41 MHz to
+       9.59 MHz.
+     - low
+     - The loop, nic_loop and nic_ac benches take the reference as a
+       parameter, and rows of the project's own hold the specification's
+       limits at 0.4 V. Crossover 9.65 / 7.54 / 7.77 / 9.59 MHz, margin
+       77.8 / 82.9 / 80.9 / 76.7 deg, converter margin 63.8 / 64.2 / 70.4 /
+       67.8 deg, cancellation 9.76 / 11.09 / 10.69 / 7.92 pF.
+     - rows ugb_low_ref, pm_low_ref, nic_pm_low_ref, cancel_low_ref and
+       net_load_low_ref, every corner
+   * - 26
+     - The warm-up divider drew 18.8 / 17.1 / 15.7 / 20.6 uA from OUT for as
+       long as the converter ran (whole bench, 2.5 us to 3 us).
+     - low
+     - MWSLOW, in series with the divider's foot, has its gate pulled up
+       while EN_NIC is low and discharged by a diode into 1 pF after it, so
+       the divider opens over a few hundred ns and no step reaches OUT. The
+       current falls to 0.53 / 0.26 / 0.80 / 1.07 uA over the same window
+       and goes on falling. A divider of ten times the resistance was built
+       first and dropped, because it left 0.02 mV of the held-line
+       re-wake's 60 mV at ff_hot. The supply current did not change,
+       because M6 sinks whatever OUT's load does not take.
+     - whole bench, row nic_start, every corner
+   * - 29
+     - A soft start of the reference from 0 V cannot be followed: at VREF =
+       0.1 V the far end sat 42 mV high at ss_hot and 59 mV high at ff_hot.
+     - low
+     - No change to the circuit. The specified range starts at 0.4 V, and
+       the datasheet states the limit with the figures of the soft_start
+       bench.
+     - soft_start bench, printed per corner in the datasheet
+   * - 33
+     - A supply-good trip from device thresholds spreads about 15% over the
+       corners, so a nominal 1.45 V would reach about 1.66 V at ss_cold,
+       where a supply that stops at 1.62 V never wakes.
+     - high
+     - The trip is the source-gate voltage of a 0.42/12 pfet_01v8 in strong
+       inversion, divided by a res_high_po ratio, which spreads 8% over the
+       corners: rising 1.489 / 1.523 / 1.439 / 1.405 V, hysteresis 44 mV to
+       51 mV. Each corner's trip is held above the lowest supply at which
+       the whole and rewake benches met their rows there (1.10 / 1.25 / 1.30
+       / 1.30 V), and below 1.58 V with three sigma of mismatch (1.547 V at
+       ss_cold over 10 samples).
+     - supply_good bench, rows trip_rise, trip_rise_mismatch,
+       trip_rise_good_* and supply_good_idd; ramp bench at ss_cold, where
+       the ramp stops at exactly 1.62 V

@@ -26,6 +26,7 @@ NLOAD.
              |              NLOAD -> ratio 3:1 to VSS, C_N 3.53 pF -> OUT                   |
              |                                                                              |
              |   bias_core  IB_MAIN (10 uA) -> main_amp, IB_NIC (20 uA) -> nic_core         |
+             |   supply_good  VDD_LOW until VDD passes its trip -> seq_power                |
   PD, CLK >--|-> seq_power  clock gate, header, clamps -> seq on its switched rail          |
              |              EN_BIAS, EN_MAIN, EN_NIC to the blocks -------------------------|--> RDY
              +------------------------------------------------------------------------------+
