@@ -300,7 +300,10 @@ ss_cold / ss_hot / ff_hot unless marked.
        is low (MCS in series with RZ, MCT shorting its top plate to OUT), so
        the preset of N1 moves no charge into the line and CC holds none that
        could leak. RZ was kept, because the loop margin with MCS's
-       on-resistance added stays above 55 deg. After: @long_pd_after@.
+       on-resistance added stays above 55 deg. After, at OUT: 46.9 / 44.0 / 48.5 / 47.2 mV
+       floating and 46.9 / 44.0 / 48.5 / 47.1 mV held (signoff run of
+       line_driver.toml). What remains is NLOAD's sag after EN_MAIN and the
+       footer's kick, as in a re-wake.
      - long_pd bench, rows long_pd_float_out, long_pd_float_far,
        long_pd_held_out, long_pd_held_far and long_pd_preset, every corner
    * - 23
@@ -312,7 +315,12 @@ ss_cold / ss_hot / ff_hot unless marked.
      - high
      - supply_good, an always-on detector gated by PD, holds the
        sequencer's reset and the enable clamps through seq_power until VDD
-       passes its rising trip. After: @ramp_after@.
+       passes its rising trip. After: the release comes at VDD of 1.512 / 1.557 / 1.467 /
+       1.426 V, OUT peaks 4.1 / 2.8 / 4.2 / 22.4 mV above its settled value
+       and RDY rises 0.57 / 0.46 / 0.58 / 0.66 us after the far end's entry
+       into its band (signoff run of line_driver.toml). On the 100 us ramp
+       at tt the release comes at 1.490 V and RDY 0.57 us after the entry
+       (make ramp_slow).
      - ramp bench, rows ramp_peak_out, ramp_peak_far and ramp_rdy_order,
        every corner; the 100 us ramp by make ramp_slow at tt
    * - 24
