@@ -194,6 +194,17 @@ in the sequencer's own benches and flow, and the model's in its testbench.
      - None adopted. The two-pole form with the far-end slew clip stays,
        worst 7.4% at ss_hot. These trials ran the model's equations in a
        script outside the project and were not kept.
+   * - With the supply-good detector in the macro, the model woke 16% to
+       27% earlier than the whole bench (model bench of the sign-off run).
+     - The model's reset followed PD alone, so it held nothing for the
+       detector's start (34 ns at ff_hot to 169 ns at ss_cold). Its bench
+       also clocked the model with rising edges at 50 ns and every 100 ns
+       after, while the whole bench's clock rises at 25 ns, so a start that
+       misses an edge in the transistors cost the model nothing.
+     - GOOD_NS holds the model's reset for the detector's start, taken at
+       each corner from the good_start deck, and the model bench's clock
+       rises when the whole bench's does. The model now wakes 7% to 12%
+       early.
 
 1.5 Power-down entry and wake
 -----------------------------

@@ -9,6 +9,7 @@ module line_driver_model #(
     parameter real PM_DEG        = 65.0,    // loop.pm_deg
     parameter real SLEW_V_PER_US = 20.0,    // settle.slew_v_per_us, far end
     parameter real BIAS_NS       = 150.0,   // bias_start.start_ns
+    parameter real GOOD_NS       = 0.0,     // good_start.good_ns
     parameter real LINE_R_OHM    = 300.0,   // line of tb/line.spice
     parameter real LINE_C_F      = 20.0e-12,// line of tb/line.spice
     parameter real STEP_NS       = 0.1      // integration step
@@ -26,9 +27,19 @@ module line_driver_model #(
   // ---------------------------------------------------------------------------
   logic en_bias, en_main, en_nic;
 
+  // The supply-good detector holds the reset for its own start after PD falls.
+  logic good;
+  real  released_at = -1.0;
+
+  always #(STEP_NS) begin
+    if (pd) released_at = -1.0;
+    else if (released_at < 0.0) released_at = $realtime;
+    good = released_at >= 0.0 && $realtime - released_at >= GOOD_NS;
+  end
+
   seq sequencer (
       .clk    (clk & !pd & !rdy),
-      .rst_n  (!pd),
+      .rst_n  (!pd && good),
       .en_bias(en_bias),
       .en_main(en_main),
       .en_nic (en_nic),
@@ -64,9 +75,9 @@ module line_driver_model #(
   // parameters that no loop can have
   initial
     if (UGB_HZ <= 0.0 || PM_DEG <= 0.0 || PM_DEG >= 180.0 || SLEW_V_PER_US <= 0.0 ||
-        BIAS_NS < 0.0 || LINE_R_OHM <= 0.0 || LINE_C_F <= 0.0 || STEP_NS <= 0.0)
-      $fatal(1, "line_driver_model: parameter out of range (UGB_HZ %g, PM_DEG %g, SLEW_V_PER_US %g, BIAS_NS %g)",
-             UGB_HZ, PM_DEG, SLEW_V_PER_US, BIAS_NS);
+        BIAS_NS < 0.0 || GOOD_NS < 0.0 || LINE_R_OHM <= 0.0 || LINE_C_F <= 0.0 || STEP_NS <= 0.0)
+      $fatal(1, "line_driver_model: parameter out of range (UGB_HZ %g, PM_DEG %g, SLEW_V_PER_US %g, BIAS_NS %g, GOOD_NS %g)",
+             UGB_HZ, PM_DEG, SLEW_V_PER_US, BIAS_NS, GOOD_NS);
 
   initial begin
     out        = 0.0;

@@ -10,6 +10,7 @@ module model_tb;
   parameter real PM_DEG        = 65.0;
   parameter real SLEW_V_PER_US = 20.0;
   parameter real BIAS_NS       = 150.0;
+  parameter real GOOD_NS       = 0.0;
   parameter real LINE_R_OHM    = 300.0;
   parameter real LINE_C_F      = 20.0e-12;
   parameter real EDGE_NS       = 5.0;     // reference edge, as in the settle bench
@@ -26,6 +27,7 @@ module model_tb;
       .PM_DEG       (PM_DEG),
       .SLEW_V_PER_US(SLEW_V_PER_US),
       .BIAS_NS      (BIAS_NS),
+      .GOOD_NS      (GOOD_NS),
       .LINE_R_OHM   (LINE_R_OHM),
       .LINE_C_F     (LINE_C_F)
   ) model (
@@ -37,7 +39,11 @@ module model_tb;
       .rdy (rdy)
   );
 
-  always #50 clk = !clk;
+  // rising edges at 25 ns and every 100 ns after, as in the whole bench
+  initial begin
+    #25 clk = 1'b1;
+    forever #50 clk = !clk;
+  end
 
   // ---------------------------------------------------------------------------
   // Settling

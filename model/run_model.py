@@ -2,7 +2,7 @@
 # ============================================================================
 # run_model.py  fit the real-number model and compare it with transistors
 # ============================================================================
-"""Runs the loop, settle and bias_start decks on this corner's transistors,
+"""Runs the loop, settle, bias_start and good_start decks on this corner's transistors,
 passes their figures to the real-number model as parameters, simulates the
 model in Icarus, and prints the model's settling and wake errors against the
 settle and whole decks."""
@@ -60,11 +60,13 @@ def main():
     loop = simulate("loop", folder, header, netlist, ["ugb_hz", "pm_deg"])
     settle = simulate("settle", folder, header, netlist, ["settle_ns", "slew_v_per_us"])
     bias = simulate("bias_start", folder, header, netlist, ["start_ns"])
+    good = simulate("good_start", folder, header, netlist, ["good_ns"])
     whole = simulate("whole", folder, header, netlist, ["wake_us"])
 
     # model run
     parameters = {"UGB_HZ": loop["ugb_hz"], "PM_DEG": loop["pm_deg"],
-                  "SLEW_V_PER_US": settle["slew_v_per_us"], "BIAS_NS": bias["start_ns"]}
+                  "SLEW_V_PER_US": settle["slew_v_per_us"], "BIAS_NS": bias["start_ns"],
+                  "GOOD_NS": good["good_ns"]}
     build = folder / "model.vvp"
     sources = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "line_driver_model.sv", ROOT / "rtl" / "seq.sv"]
     compile_line = ["iverilog", "-g2012", "-o", str(build)] + [f"-Pmodel_tb.{key}={value:.6g}" for key, value in parameters.items()]

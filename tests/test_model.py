@@ -64,6 +64,15 @@ def test_model_wake_follows_sequencer(tmp_path):
     assert 0.5 < quick < 0.75
 
 
+def test_model_wake_waits_for_supply_good(tmp_path):
+    # The detector's start delays the reset's release and so the whole wake;
+    # 300 ns is three clock cycles, so the wake moves by 200 ns to 400 ns.
+    quick = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0, BIAS_NS=100.0)["model_wake_us"]
+    held = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0, BIAS_NS=100.0,
+                     GOOD_NS=300.0)["model_wake_us"]
+    assert 0.2 < held - quick < 0.4
+
+
 def test_fit_fails_without_transistor_figures(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
@@ -112,7 +121,8 @@ def test_margin_above_ninety_is_taken_as_89(tmp_path):
     assert above["model_settle_ns"] == pytest.approx(second_order_settle_ns(9e6, 89.0), rel=0.02, abs=0.5)
 
 
-@pytest.mark.parametrize("parameter, value", [("UGB_HZ", -9e6), ("PM_DEG", 0.0), ("SLEW_V_PER_US", 0.0)])
+@pytest.mark.parametrize("parameter, value", [("UGB_HZ", -9e6), ("PM_DEG", 0.0), ("SLEW_V_PER_US", 0.0),
+                                              ("GOOD_NS", -1.0)])
 def test_model_refuses_a_parameter_out_of_range(tmp_path, parameter, value):
     build = tmp_path / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(build), f"-Pmodel_tb.{parameter}={value}", *map(str, SOURCES)],

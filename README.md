@@ -41,7 +41,7 @@ converter core `nic_core` **extracted** from its Magic layout (device
 parasitics and wire capacitance, `parasitics = "c"`), and the other blocks
 from their schematic netlists (xschem, with junction areas and estimated wire
 loads). The sign-off command words its status as "met on the schematic",
-because bias_core, main_amp, seq_power and seq are not drawn. The column
+because bias_core, main_amp, supply_good, seq_power and seq are not drawn. The column
 "Source" says "extracted core" for these figures.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and
@@ -51,62 +51,97 @@ every one of the four corners.
 
 | Row | Limit | Worst | Where | Other corners | Source |
 |---|---|---|---|---|---|
-| ugb: unity-gain bandwidth into the line | at least 6 MHz | 7.21 MHz | ss_cold | tt 9.57, ss_hot 7.86, ff_hot 12.41 MHz | extracted core |
-| ugb_stretch: the same, stretch | at least 10 MHz | 7.21 MHz (missed, stretch) | ss_cold | met only at ff_hot | extracted core |
-| pm: main-loop phase margin | at least 55 deg | 71.0 deg | ff_hot | tt 77.6, ss_cold 82.5, ss_hot 80.7 deg | extracted core |
-| nic_pm: converter loop phase margin | at least 45 deg | 63.0 deg | ff_hot | tt 63.2, ss_cold 64.1, ss_hot 69.0 deg | extracted core |
-| cancel: cancelled capacitance at 5 MHz | 7 pF to 13 pF | 8.35 pF | ff_hot | tt 9.82, ss_cold 11.12, ss_hot 10.99 pF | extracted core |
-| net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.09 pF | ff_hot | tt 8.76, ss_cold 8.76, ss_hot 8.88 pF | extracted core |
-| cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.32 pF | ff_hot sample 2 | 40 samples from 8.32 to 11.24 pF | extracted core |
-| settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 110.6 ns | ss_cold | tt 72.7, ss_hot 96.2, ff_hot 42.4 ns | extracted core |
-| wake: PD release to within 1% of 0.6 V | at most 2 us | 0.956 us | ss_cold | tt 0.846, ss_hot 0.849, ff_hot 0.762 us | extracted core |
-| wake_mismatch: 10 samples a corner | at most 2 us | 0.971 us | ss_cold sample 8 | 40 samples from 0.745 us | extracted core |
-| function_tt: far-end error after wake, tt | at most 6 mV | 0.088 mV | tt | | extracted core |
-| function: far-end error after wake | at most 6 mV | 0.354 mV | ff_hot | tt 0.088, ss_cold 0.050, ss_hot 0.061 mV | extracted core |
-| ipd: power-down current at 125 C | at most 1 uA | 0.101 uA | ff_hot | tt 0.023, ss_cold 0.0080, ss_hot 0.0080 uA | extracted core |
+| ugb: unity-gain bandwidth into the line | at least 6 MHz | 7.37 MHz | ss_cold | tt 9.76, ss_hot 8.07, ff_hot 12.64 MHz | extracted core |
+| ugb_stretch: the same, stretch | at least 10 MHz | 7.37 MHz (missed, stretch) | ss_cold | met only at ff_hot | extracted core |
+| pm: main-loop phase margin | at least 55 deg | 72.1 deg | ff_hot | tt 78.9, ss_cold 84.4, ss_hot 82.8 deg | extracted core |
+| nic_pm: converter loop phase margin | at least 45 deg | 62.4 deg | tt | ss_cold 62.5, ss_hot 67.8, ff_hot 62.6 deg | extracted core |
+| cancel: cancelled capacitance at 5 MHz | 7 pF to 13 pF | 8.31 pF | ff_hot | tt 9.77, ss_cold 11.07, ss_hot 10.94 pF | extracted core |
+| net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.14 pF | ff_hot | tt 8.79, ss_cold 8.81, ss_hot 8.93 pF | extracted core |
+| cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.25 pF | ff_hot | 40 samples from 8.25 to 11.16 pF | extracted core |
+| settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 112.6 ns | ss_cold | tt 74.4, ss_hot 99.3, ff_hot 43.8 ns | extracted core |
+| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.163 us | ss_cold | tt 0.952, ss_hot 1.050, ff_hot 0.865 us | extracted core |
+| wake_mismatch: 10 samples a corner | at most 2 us | 1.267 us | | 40 samples from 0.819 us | extracted core |
+| function_tt: far-end error after wake, tt | at most 6 mV | 0.036 mV | tt | | extracted core |
+| function: far-end error after wake | at most 6 mV | 0.258 mV | ff_hot | tt 0.036, ss_cold 0.106, ss_hot 0.002 mV | extracted core |
+| ipd: power-down current at 125 C | at most 1 uA | 0.103 uA | ff_hot | tt 0.024, ss_cold 0.0087, ss_hot 0.0087 uA | extracted core |
 | idd: supply current, awake, at typical | at most 1.6 mA | 1.05 mA | tt | judged at tt only | extracted core |
-| bias_start: bias start-up to within 5% | at most 500 ns | 102.8 ns | ss_hot | tt 88.0, ss_cold 100.7, ff_hot 80.1 ns | extracted core |
+| bias_start: bias start-up to within 5% | at most 500 ns | 102.8 ns | ss_hot | tt 88.0, ss_cold 101.3, ff_hot 79.1 ns | extracted core |
 | offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.35 mV | ss_cold | tt 1.31, ss_hot 1.28, ff_hot 1.26 mV | extracted core |
-| model_settle: model settling against transistors | at most 15% | 7.41% | ss_hot | tt 4.79, ss_cold 2.43, ff_hot 2.66% | model against extracted core |
+| model_settle: model settling against transistors | at most 15% | 8.24% | ss_hot | tt 4.79, ss_cold 2.55, ff_hot 3.52% | model against extracted core |
 | seq_bench: sequencer bench failures | 0 | 0 | RTL, and RTL around the model | | Icarus and Verilator |
 | seq_setup: setup slack, 5% derate | at least 0 | 4.98 ns | fast Liberty | 4.99 ns at slow | routed netlist, the one simulated |
 | seq_hold: hold slack, 5% derate | at least 0 | 0.156 ns | fast Liberty | 0.644 ns at slow | routed netlist, the one simulated |
 | seq_route: routing violations | 0 | 0 | | | routed layout |
 
-The project's own rows, kept in `signoff/line_driver.toml` for the repairs of
-the power-down and wake transients, are judged by the same run at every
-corner. The rewake bench (`tb/rewake.spice`) releases PD at 0.2 us, pulses it
-for 300 ns at 2 us and for 20 ns at 4 us with the line charged and floating
-(100 Mohm to ground), then holds the far end at 0.6 V through a last
-power-down and lets it go 20 ns before EN_MAIN. A re-wake figure is the
-largest excursion either way from the settled value. All figures are in mV,
+The project's own rows, kept in `signoff/line_driver.toml`, are judged by
+the same run at every corner. The rewake bench (`tb/rewake.spice`) releases
+PD at 0.2 us, pulses it for 300 ns at 2 us and for 20 ns at 4 us with the
+line charged and floating (100 Mohm to ground), then holds the far end at
+0.6 V through a last power-down and lets it go 20 ns before EN_MAIN. The
+long_pd bench (`tb/long_pd.spice`) wakes two copies of the macro from the DC
+operating point of power-down, the end of an arbitrarily long one, with the
+line left floating at 0.6 V or with its far end held until about 25 ns
+before EN_MAIN. The ramp bench (`tb/ramp.spice`) ramps VDD from 0 V to the
+corner's supply in 10 us with PD held low, so at ss_cold the ramp stops at
+exactly 1.62 V. A re-wake figure is the largest excursion either way from
+the settled value, and a ramp figure the peak above it. All figures come
 with the converter core extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| pd_entry_out: step on OUT at PD entry | at most 60 | 23.4 | 24.0 | 28.9 | 26.3 |
-| pd_entry_far: step at the far end at PD entry | at most 60 | 23.4 | 24.0 | 28.9 | 26.3 |
-| wake_over_out: overshoot on OUT, wake from 0 V | at most 60 | 9.1 | 3.5 | 7.4 | 31.5 |
-| wake_over_far: overshoot at the far end, wake from 0 V | at most 60 | 8.9 | 3.5 | 7.3 | 30.2 |
-| rewake_long_out: OUT, re-wake after 300 ns | at most 60 | 40.7 | 36.4 | 46.8 | 49.5 |
-| rewake_long_far: far end, re-wake after 300 ns | at most 60 | 29.4 | 29.1 | 37.3 | 33.7 |
-| rewake_short_out: OUT, re-wake after 20 ns | at most 60 | 39.4 | 35.4 | 45.6 | 48.2 |
-| rewake_short_far: far end, re-wake after 20 ns | at most 60 | 27.2 | 27.2 | 34.7 | 30.9 |
-| rewake_held_out: OUT, line held until EN_MAIN | at most 60 | 36.5 | 27.1 | 39.2 | 50.0 |
-| rewake_held_far: far end, line held until EN_MAIN | at most 60 | 35.3 | 26.3 | 38.1 | 47.7 |
-| nic_start: step on OUT after EN_NIC (whole bench) | at most 6 | 0.69 | 0.56 | 0.48 | 0.74 |
+| pd_entry_out: step on OUT at PD entry (mV) | at most 60 | 24.5 | 25.5 | 30.8 | 26.5 |
+| pd_entry_far: step at the far end at PD entry (mV) | at most 60 | 24.4 | 25.5 | 30.8 | 26.5 |
+| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 3.8 | 2.8 | 4.1 | 26.2 |
+| wake_over_far: overshoot at the far end, wake from 0 V (mV) | at most 60 | 3.7 | 2.8 | 4.1 | 25.1 |
+| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 42.3 | 39.7 | 49.7 | 49.9 |
+| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 29.0 | 29.9 | 37.2 | 36.3 |
+| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 40.7 | 38.1 | 48.1 | 48.3 |
+| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 27.8 | 28.6 | 35.4 | 34.1 |
+| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 17.3 | 27.7 | 23.5 | 24.0 |
+| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 16.7 | 26.9 | 22.9 | 22.6 |
+| long_pd_float_out: OUT, long power-down, line floating (mV) | at most 60 | 46.9 | 44.0 | 48.5 | 47.2 |
+| long_pd_float_far: far end, the same (mV) | at most 60 | 45.4 | 43.6 | 47.3 | 45.2 |
+| long_pd_held_out: OUT, long power-down, line held (mV) | at most 60 | 46.9 | 44.0 | 48.5 | 47.1 |
+| long_pd_held_far: far end, the same (mV) | at most 60 | 45.4 | 43.5 | 47.3 | 45.1 |
+| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 3.2 | 1.9 | 8.2 | 9.3 |
+| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.79 | 1.22 | 0.61 | 0.84 |
+| ugb_low_ref: crossover, VREF at 0.4 V (MHz) | at least 6 | 9.83 | 7.71 | 7.96 | 9.75 |
+| pm_low_ref: main-loop margin, VREF at 0.4 V (deg) | at least 55 | 79.0 | 84.6 | 82.8 | 77.4 |
+| nic_pm_low_ref: converter loop margin, VREF at 0.4 V (deg) | at least 45 | 63.2 | 62.9 | 69.4 | 67.5 |
+| cancel_low_ref: cancellation, OUT at 0.4 V (pF) | 7 to 13 | 9.71 | 11.04 | 10.64 | 7.88 |
+| net_load_low_ref: lowest net load, OUT at 0.4 V (pF) | at least 2 | 8.76 | 8.83 | 9.23 | 7.35 |
+| trip_rise: supply-good rising trip (V) | at most 1.58 | 1.489 | 1.523 | 1.439 | 1.405 |
+| trip_rise_good_*: the same, each corner's own floor (V) | at least 1.10 / 1.25 / 1.30 / 1.30 | 1.489 | 1.523 | 1.439 | 1.405 |
+| trip_rise_mismatch: mean plus 3 sigma, 10 samples a corner (V) | at most 1.58 | | 1.547 (worst) | | |
+| supply_good_idd: detector current, awake (uA) | at most 2 | 1.15 | 0.89 | 0.88 | 1.72 |
+| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 4.1 | 2.8 | 4.2 | 22.4 |
+| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.8 | 4.2 | 21.6 |
+| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.572 | 0.464 | 0.577 | 0.656 |
+
+Each corner's floor of the supply-good trip is the lowest supply at which
+the whole and rewake benches met every row at that corner, found by running
+both at fixed supplies in steps of 0.05 V to 0.1 V on the landed circuit
+(`signoff sim ... --at vdd=...`, not kept). At tt 1.10 V passed the re-wake
+after 300 ns by 0.02 mV, and at ss_cold 1.25 V passed nic_start with
+5.87 mV against 6 mV. At ff_hot 1.30 V is an upper bound, because 1.1 V and
+1.2 V were not run.
 
 The listed cases below are printed by the same run and judged by no row.
 
 | Case | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output slew rate into the line (V/us) | 5.91 | 3.61 | 5.11 | 8.68 | settle |
-| Converter core alone, cancelled capacitance (pF) | 9.82 | 11.16 | 10.99 | 8.37 | nic_alone, `signoff run signoff/nic_core.toml` |
+| Output slew rate into the line (V/us) | 5.97 | 3.62 | 5.18 | 8.82 | settle |
+| VDD at the supply-good release, 10 us ramp (V) | 1.512 | 1.557 | 1.467 | 1.426 | ramp |
+| Release to far end within 1%, 10 us ramp (us) | 0.954 | 1.054 | 0.892 | 0.769 | ramp |
+| Supply-good falling trip (V) | 1.441 | 1.472 | 1.390 | 1.360 | supply_good |
+| Back-drive from a held line into VDD at 0 V, 125 C (uA) | 74.7 | 65.0 | 65.0 | 85.7 | pd |
+| Converter core alone, cancelled capacitance (pF) | @core_cancel@ | nic_alone, `signoff run signoff/nic_core.toml` |
 
-The same run gives SIGNOFF PASS with its four planted faults caught:
+The same run gives SIGNOFF PASS with its five planted faults caught:
 `main_miller_halved` (row pm), `main_preset_replica_wide` (row
-rewake_long_out), `main_zero_resistor_narrow` (row model_settle, section
-2.4) and `seq_short_state` (row seq_bench).
+long_pd_preset), `main_zero_resistor_narrow` (row model_settle, section
+2.4), `seq_short_state` (row seq_bench) and `supply_good_sense_short` (row
+trip_rise_good_ss_hot).
 
 ### 2.1 Repairs of the power-down and wake transients
 
@@ -282,6 +317,60 @@ That bench checks the enable order, RDY rising only after the model's far end
 is within 1% of 0.6 V, the wake time against 2 us, PD asserted in each wake
 state, PD pulses shorter than a clock period, and the clock stopping in a
 wake and after RDY. All give no failure in this revision.
+
+### 2.6 Repairs of the second landed revision
+
+The review of the signed-off revision (`doc/design_review.rst`, section 5)
+found the faults below. Each figure before comes from the new bench run on
+the landed circuit, and each figure after from the sign-off run above, both
+with the converter core extracted. Figures are tt / ss_cold / ss_hot /
+ff_hot.
+
+| Repair | Figure | Before | After |
+|---|---|---|---|
+| 1. Wake after a long power-down (Miller capacitor switched out and shorted while EN is low) | OUT, line floating (mV) | 108.1 / 96.0 / 117.7 / 113.5 | 46.9 / 44.0 / 48.5 / 47.2 |
+| | OUT, far end held until EN_MAIN (mV) | 59.6 / 47.7 / 65.8 / 68.3 | 46.9 / 44.0 / 48.5 / 47.1 |
+| 2. Supply-good wake (supply_good) | far end above its settled value, 10 us ramp, PD low (mV) | 100.6 / 149.0 / 47.9 / 86.6 | 4.0 / 2.8 / 4.2 / 21.6 |
+| | RDY after the far end's entry into 1% (us) | -0.372 / -0.258 / -0.744 / -0.489 | 0.572 / 0.464 / 0.577 / 0.656 |
+| | 100 us ramp at tt: VDD at RDY, peak at the far end | 0.771 V, 81.3 mV | 1.520 V, 4.2 mV |
+| 3. Warm-up divider cut after EN_NIC (MWSLOW) | its current from OUT, 2.5 us to 3 us of the whole bench (uA) | 18.76 / 17.10 / 15.67 / 20.57 | 0.53 / 0.26 / 0.80 / 1.07 |
+| | nic_start (mV) | 0.69 / 0.56 / 0.48 / 0.74 | 0.79 / 1.22 / 0.61 / 0.84 |
+
+The ramp figures before come from a copy of the landed revision (`signoff sim
+... ramp`, not kept), and the 100 us ramp from `make ramp_slow`. The divider
+currents were read in copies of the whole bench with a 0 V probe at the
+divider's foot, which were not kept. Cutting the divider left the supply
+current unchanged (1.049 mA at tt, 1.728 mA at ff_hot), because M6 sinks
+whatever the load on OUT does not take from M7's fixed current.
+
+Three cases of the same review are answered without a change to the
+circuit, each with a bench:
+
+- With VDD at 0 V, PD tied to it and the far end held at 0.6 V by another
+  domain, the holder drives 74.8 / 65.0 / 65.0 / 85.9 uA into the macro at
+  125 C, nearly all of it into the dead supply, by the review's reading
+  through M7 and the rail switch MSW (`tb/pd.spice`, backdrive_ua and backdrive_vdd_ua). The output
+  stage is not made tolerant, and the datasheet states the condition with
+  the figure (finding 24 gives the reason).
+- At VREF = 0.4 V the loops and the cancellation meet the specification's
+  limits at every corner (rows *_low_ref above). The crossover at ff_hot
+  falls from 12.64 MHz to 9.75 MHz, where the main input pair is close to
+  the edge of saturation.
+- A reference ramped from 0 V after the wake cannot be followed below about
+  0.15 V at the hot corners (`tb/soft_start.spice`, judged by no row and
+  run by `make datasheet`): the far end sits 43.5 mV above VREF at 0.1 V at
+  ss_hot and 61.0 mV at ff_hot. The specified range starts at 0.4 V, and
+  the datasheet states the limit.
+
+The supply-good detector is a res_high_po divider of VDD on the gate of a
+0.42/12 pfet_01v8, whose drain current through 2.8 Mohm turns an inverter
+over at about 0.25 uA, so the rising trip is that device's source-gate
+voltage scaled by the divider. A switch across part of the divider gives
+about 50 mV of hysteresis. An HVT header gated by PD cuts it in power-down.
+Its output VDD_LOW joins PD and the rail-up term in seq_power's reset gate,
+so it holds the sequencer's reset and the enable clamps. Its trips and
+current are in the tables above. The detector adds 0.1 us to 0.2 us to the
+wake from PD release (row wake, 0.846 / 0.956 / 0.849 / 0.762 us before).
 
 ## 3. Use
 
