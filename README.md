@@ -260,31 +260,35 @@ by 0.5 mV only.
 ### 2.4 The real-number model
 
 `model/line_driver_model.sv` contains the sequencer, a two-pole main loop
-with a slew limit, a bias delay and a first-order lag of the line's Elmore
-delay, R C / 2, to the far end. The model bench (`model/run_model.py`) takes
-its parameters at each corner from the loop, settle and bias_start benches
-on the same netlists, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and
-each parameter in the model's source names the figure that sets it. It
-drives the model with the settle bench's 5 ns reference edge and also runs
-the whole bench, so that it prints the model's wake time against
-`whole.wake_us` at the same corner. The sign-off run above gives these
-figures, the transistors' with the converter core extracted.
+with a slew limit, a bias delay, the supply-good detector's start after PD
+release, and a first-order lag of the line's Elmore delay, R C / 2, to the
+far end. The model bench (`model/run_model.py`) takes its parameters at each
+corner from the loop, settle, bias_start and good_start decks on the same
+netlists, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and each
+parameter in the model's source names the figure that sets it. It drives the
+model with the settle bench's 5 ns reference edge, and with a clock in phase
+with the whole bench's, and also runs the whole bench, so that it prints the
+model's wake time against `whole.wake_us` at the same corner. The sign-off
+run above gives these figures, the transistors' with the converter core
+extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Settling, model (ns) | 69.2 | 107.9 | 89.1 | 41.3 |
-| Settling, transistors (ns) | 72.7 | 110.6 | 96.2 | 42.4 |
-| Settling error, row model_settle, limit 15% | 4.79% | 2.43% | 7.41% | 2.66% |
-| Wake, model (us) | 0.772 | 0.846 | 0.797 | 0.730 |
-| Wake, transistors (us) | 0.846 | 0.956 | 0.849 | 0.762 |
-| Wake error, model less transistors | -8.7% | -11.5% | -6.1% | -4.2% |
+| Settling, model (ns) | 70.8 | 109.7 | 91.1 | 42.3 |
+| Settling, transistors (ns) | 74.4 | 112.6 | 99.3 | 43.8 |
+| Settling error, row model_settle, limit 15% | 4.79% | 2.55% | 8.24% | 3.52% |
+| Supply-good start, good_start deck (ns) | 56.7 | 169.0 | 138.2 | 34.1 |
+| Wake, model (us) | 0.847 | 1.022 | 0.972 | 0.805 |
+| Wake, transistors (us) | 0.952 | 1.163 | 1.050 | 0.864 |
+| Wake error, model less transistors | -11.0% | -12.1% | -7.4% | -6.9% |
 
 The settling error meets the 15% limit at every corner, but the goal of 5%
-is missed at ss_hot (7.41%). The two-pole fit to crossover and margin puts
-the closed loop's dominant pole at 63 Mrad/s at ss_hot, where the
-transistors' tail decays at about 55 Mrad/s. Three other forms were tried
+is missed at ss_hot (8.24%). On the previous revision, at 7.41%, the
+two-pole fit to crossover and margin put the closed loop's dominant pole at
+63 Mrad/s at ss_hot, where the transistors' tail decays at about 55 Mrad/s;
+the rise to 8.24% with the switched Miller capacitor was not analysed. Three other forms were tried
 against the figures of the four corners, and none was better at every corner
-(`doc/design_failures.rst`, section 1.4). The model wakes 4% to 12% early.
+(`doc/design_failures.rst`, section 1.4). The model wakes 7% to 12% early.
 Its equations hold no delay for the sequencer's rail start or for the main
 amplifier's preset, and how much each of them adds was not analysed. The
 wake error is printed, and no row judges it.
