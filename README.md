@@ -135,7 +135,7 @@ The listed cases below are printed by the same run and judged by no row.
 | Release to far end within 1%, 10 us ramp (us) | 0.954 | 1.054 | 0.892 | 0.769 | ramp |
 | Supply-good falling trip (V) | 1.441 | 1.472 | 1.390 | 1.360 | supply_good |
 | Back-drive from a held line into VDD at 0 V, 125 C (uA) | 74.7 | 65.0 | 65.0 | 85.7 | pd |
-| Converter core alone, cancelled capacitance (pF) | @core_cancel@ | nic_alone, `signoff run signoff/nic_core.toml` |
+| Converter core alone, cancelled capacitance (pF) | 9.77 | 11.11 | 10.93 | 8.33 | nic_alone, `signoff run signoff/nic_core.toml` |
 
 The same run gives SIGNOFF PASS with its five planted faults caught:
 `main_miller_halved` (row pm), `main_preset_replica_wide` (row
@@ -185,18 +185,20 @@ the rewake bench does not record RDY.
 `layout/nic_core.tcl` draws `nic_core` in Magic from the kit's device
 generators (`make layout`), and `doc/nic_core_layout.py` renders the picture
 above from the GDS with the klayout module of `$PYTHON_EXE`. The cell is
-221 um by 181 um (40109 um2). The labels mark the matched groups: the four
+221 um by 184 um (40773 um2). The labels mark the matched groups: the four
 feedback-ratio units (the ratio row, with a dummy at each end), the four
 attenuator units (one row, laid horizontally), the input pair as a
 common-centroid quad with dummies, the mirror pair MMIRD and MMIRO side by
 side, the two C_N units side by side with their bottom plates on NOUT, and
-the attenuator's bypass capacitors with their bottom plates on OUT.
+the attenuator's bypass capacitors with their bottom plates on OUT. The
+warm-up divider's slow foot release (MWSLOW with its 1 pF capacitor CWARM)
+sits beside the warm-up row and is not labelled.
 
 `signoff run signoff/nic_core.toml` gives SIGNOFF PASS on this revision: DRC
 with KLayout and Magic, LVS with Netgen against the schematic without wire
 loads, extraction, and the row cancel_core of the bench nic_alone
 (`tb/nic_alone.spice`, the core alone with its bias and enables driven
-through source impedances), 9.82 / 11.16 / 10.99 / 8.37 pF at tt / ss_cold /
+through source impedances), 9.77 / 11.11 / 10.93 / 8.33 pF at tt / ss_cold /
 ss_hot / ff_hot against 7 pF to 13 pF. Its planted layout fault,
 `nic_layout_ratio_unit_short`, draws the lowest unit of the feedback ratio
 at half its length in the layout script, which LVS does not see, and is
@@ -397,7 +399,7 @@ On a clean clone of this revision with an empty HOME, `.ci/run` passed its 52
 own tests, gave SIGNOFF PASS for both configurations and took 973 s of wall
 time on two cores.
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
-CI. `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
+CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
 tables and curves, and runs the sign-off and mismatch runs again first when
 they are older than the sources. `make layout` draws the converter core into
 `build/layout/`.
@@ -411,38 +413,44 @@ and is not a sign-off. The rows and corners come from
 `signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
 are kept equal to the locked copies and never edited here.
 
-On this revision `signoff run` gave SIGNOFF PASS for both configurations.
-The open-item list `signoff/pending` holds no row that the sign-off judges;
-it lists two figures of this project that are not met, the stretch bandwidth
-(ugb_stretch) and the model's 5% settling goal (model_settle_goal, section
-2.4), under keys of the project's own. Both were also run
-with `--release`: `signoff run signoff/nic_core.toml --release` and
-`signoff run signoff/line_driver.toml --release` each ended in SIGNOFF PASS,
-the latter with 30 of 30 rows and 4 of 4 planted faults passed. The only row
-missed is the stretch row ugb_stretch (7.21 MHz at ss_cold against 10 MHz); a
-stretch row is printed and gates nothing (section 2). No binding row is left
-standing.
+On this revision `signoff run signoff/line_driver.toml` gave SIGNOFF PASS
+with 50 of 50 rows and 5 of 5 planted faults passed, and `signoff run
+signoff/nic_core.toml` gave SIGNOFF PASS. The open-item list
+`signoff/pending` holds no row that the sign-off judges; it lists two
+figures of this project that are not met, the stretch bandwidth
+(ugb_stretch, 7.37 MHz at ss_cold against 10 MHz, a stretch row that is
+printed and gates nothing) and the model's 5% settling goal
+(model_settle_goal, section 2.4), under keys of the project's own. The
+`--release` runs of both configurations were made on the previous revision,
+where both ended in SIGNOFF PASS, and were not repeated on this one.
 
 ## 5. Limitations of this revision
 
-- Only the converter core is drawn. The bias, the main amplifier, the sequencer's power switch and the sequencer are simulated from their schematics, and the sequencer without its wire parasitics.
-- In a long power-down the main amplifier's Miller node N1 floats and leaks towards 0 V. The preset at the next wake then lifts the line by 40 mV to 50 mV, and by up to about 115 mV together with the footer's kick at EN_MAIN, in stress decks of a 300 us power-down that were not kept. No bench of the sign-off run covers a power-down that long (finding 18 of `doc/design_review.rst`, open).
-- The warm-up divider of the converter stays on while the converter runs, drawing about 20 uA from OUT at ff_hot (finding 20, open). It is inside the supply-current row, which is judged at tt only; the supply current reaches 1.73 mA at ff_hot and 1.69 mA at ss_low_hot, where no limit applies.
-- The held-line re-wake leaves little margin at the crossings: 59.5 mV at OUT at ss_low_hot against 60 mV.
+- Only the converter core is drawn. The bias, the main amplifier, the supply-good detector, the sequencer's power switch and the sequencer are simulated from their schematics, and the sequencer without its wire parasitics. The detector's 3 Mohm divider and 2.8 Mohm load of res_high_po are not drawn.
+- A wake after a long power-down still moves the line by 44.0 mV to 48.5 mV, about 12 mV inside the 60 mV rows. What remains is the sag of NLOAD after EN_MAIN and the footer's kick at EN_MAIN (finding 17), which were not changed.
+- The limit of 30 mV on long_pd_preset leaves room for the mismatch between the replica and M6, which no run has drawn.
+- The warm-up divider's current decays as MWSLOW's gate discharges through a diode, and has not reached zero by the end of the whole bench (0.26 uA to 1.07 uA from 2.5 us to 3 us). It was not simulated under mismatch, nor past 3 us.
+- The supply-good trip floors come from supply steps of the whole and rewake benches that were not kept. At tt and ss_cold they passed with 0.02 mV and 0.13 mV to spare, and at ff_hot the floor of 1.30 V is an upper bound. On the 10 us ramp the release comes about 35 mV above the slow-ramp trip, 1.557 V at ss_cold against 1.58 V, because the sense node is slow; the mismatch row uses the slow ramp.
+- No bench drops the supply below the falling trip while the macro is awake.
+- VDD must not be switched off while another domain holds the line: the holder then drives 65 uA to 86 uA into the dead supply at 125 C (section 2.6, finding 24).
+- The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
+- @crossings_limit@
 - The stretch bandwidth of 10 MHz is met only at ff_hot and its crossings.
-- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to 6.49 MHz at ss_cold (the datasheet, section 8). No row judges that state.
-- The real-number model misses its 5% goal at ss_hot (7.41%), and wakes 4% to 12% early (section 2.4).
-- The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings.
-- The sequencer's rail-up reset was last measured with the synthesised netlist that preceded the routed one, at about 1.3 V on the switched rail, in a transistor-level run of seq_power at tt made during design and not kept as a bench. The routed netlist adds an input buffer and a hold buffer on the reset path, and that figure has not been measured again.
-- PD must be high while VDD ramps, because the macro has no power-on reset.
+- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to about 6.5 MHz at ss_cold (the datasheet, section 8). No row judges that state.
+- The real-number model misses its 5% goal at ss_hot (8.24%), and wakes 7% to 12% early (section 2.4).
+- The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings of the previous revision.
+- The sequencer's rail-up reset was last measured with the synthesised netlist that preceded the routed one, at about 1.3 V on the switched rail, in a transistor-level run of seq_power at tt made during design and not kept as a bench. The routed netlist adds an input buffer and a hold buffer on the reset path, and that figure has not been measured again. The supply-good detector now holds the reset until VDD is well above that level.
+- In three tt mismatch samples of the whole bench, run on a variant with a tenfold warm-up divider that was not kept, EN_NIC crossed 0.9 V for about 0.1 ns at PD release. It was not seen in the samples of the sign-off run, and its cause was not traced.
 
 ## 6. Bench CPU time
 
 Each analog bench was run once at ss_cold with `signoff sim --corner ss_cold
 --samples 0 -j 1`, outside CI, with the converter core extracted. The times
 are CPU seconds (user plus system) of that run, extraction included. seq_bench
-and seq_flow have no corner. The model bench now also runs the whole bench,
-and `make seq` runs the OpenROAD flow, which took 57 s to 79 s of CPU.
+and seq_flow have no corner. The benches new in this revision were timed on
+this revision; the others were timed on the previous one. The model bench
+also runs the whole bench, and `make seq` runs the OpenROAD flow, which took
+57 s to 79 s of CPU.
 
 | Bench | CPU (s) | Bench | CPU (s) |
 |---|---|---|---|
@@ -454,10 +462,14 @@ and `make seq` runs the OpenROAD flow, which took 57 s to 79 s of CPU.
 | noise | 4.4 | psrr | 3.7 |
 | loop_nic_off | 4.0 | nic_alone (nic_core.toml) | 3.6 |
 | seq_bench | 33.9 | seq_flow | 2.1 |
+| long_pd (new) | 135.4 | ramp (new) | 151.1 |
+| supply_good (new) | 1.5, 8.3 with its 10 samples | soft_start (new, datasheet only) | 129.0 |
+| ramp_slow (new, tt, outside CI) | 872.0 | | |
 
-A whole `signoff run signoff/line_driver.toml --release` took 646 s for its
-rows and 385 s for its four planted faults, on two cores (wall time as the
-sign-off command prints it).
+The pd bench now also runs a second transient with VDD at 0 V. On this
+revision `signoff run signoff/line_driver.toml -j 4` took 1426 s for its
+rows and 591 s for its five planted faults, on a machine shared with other
+runs (108 CPU minutes in all).
 
 ## 7. Folders
 
