@@ -192,7 +192,7 @@ common-centroid quad with dummies, the mirror pair MMIRD and MMIRO side by
 side, the two C_N units side by side with their bottom plates on NOUT, and
 the attenuator's bypass capacitors with their bottom plates on OUT. The
 warm-up divider's slow foot release (MWSLOW with its 1 pF capacitor CWARM)
-sits beside the warm-up row and is not labelled.
+is drawn but not labelled.
 
 `signoff run signoff/nic_core.toml` gives SIGNOFF PASS on this revision: DRC
 with KLayout and Magic, LVS with Netgen against the schematic without wire
