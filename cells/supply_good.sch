@@ -85,11 +85,11 @@ C {lab_pin.sym} 1500 -690 0 1 {name=l50 sig_type=std_logic lab=DT15}
 C {lab_pin.sym} 1500 -630 0 1 {name=l51 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 1480 -660 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {16 equal units above TAP put the trip at the sense device's VSG over 0.92; 173 um units make about 3 Mohm in all, about 0.7 uA at 1.98 V} -300 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -300 -500 0 0 {name=RB1 W=0.35 L=145 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -300 -500 0 0 {name=RB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -300 -530 0 1 {name=l53 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} -300 -470 0 1 {name=l54 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} -320 -500 0 0 {name=l55 sig_type=std_logic lab=VSS}
-T {0.84 unit, sets the rising trip at ss_cold near 1.52 V} -300 -440 0 0 0.2 0.2 {}
+T {0.23 unit, puts the rising trip at ss with low resistors and -40 C near 1.56 V, the highest of the corners} -300 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 -500 0 0 {name=RH W=0.35 L=86 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -530 0 1 {name=l56 sig_type=std_logic lab=FOOT}
 C {lab_pin.sym} 100 -470 0 1 {name=l57 sig_type=std_logic lab=VSS}
