@@ -393,6 +393,21 @@ design with ``signoff sim`` and not kept.
      - The last time point of the transient fell short of 16 us, where the
        settling window closed.
      - The transient runs to 16.1 us, past the measurement windows.
+   * - At the crossing of ss transistors with low resistors at -40 C and
+       1.62 V the rising trip was 1.613 V, above 1.58 V, and 2 of 10
+       mismatch samples of the whole bench never woke at 1.62 V (crossing
+       runs of the supply_good and whole benches).
+     - The divider sets the trip as a ratio, but the trip current is set by
+       the absolute value of the 2.8 Mohm load against x1's threshold. The
+       sense device runs at about 0.4 V of overdrive, so the resistor
+       corner alone moved the trip by 90 mV, and the locked corners pair ss
+       only with high resistors.
+     - RB1 was shortened from 145 um to 40 um, which lowers every trip by
+       about 60 mV: 1.549 V at that crossing (1.565 V in its worst of 10
+       samples), and 1.348 V at ff_hot, the lowest. A trip current set
+       independently of the absolute resistance was not tried. The whole
+       bench then wakes every sample there, and the crossings are run by
+       make crossings.
    * - The model bench gave no value for model_settle at any corner in the
        sign-off run.
      - Its own copy of the whole bench includes the macro, and supply_good

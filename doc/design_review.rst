@@ -376,12 +376,78 @@ ss_cold / ss_hot / ff_hot unless marked.
        where a supply that stops at 1.62 V never wakes.
      - high
      - The trip is the source-gate voltage of a 0.42/12 pfet_01v8 in strong
-       inversion, divided by a res_high_po ratio, which spreads 8% over the
-       corners: rising 1.489 / 1.523 / 1.439 / 1.405 V, hysteresis 44 mV to
-       51 mV. Each corner's trip is held above the lowest supply at which
-       the whole and rewake benches met their rows there (1.10 / 1.25 / 1.30
-       / 1.30 V), and below 1.58 V with three sigma of mismatch (1.547 V at
-       ss_cold over 10 samples).
+       inversion, divided by a res_high_po ratio: rising 1.429 / 1.465 /
+       1.379 / 1.348 V, hysteresis 43 mV to 53 mV. Each corner's trip is
+       held above the lowest supply at which the whole and rewake benches
+       met their rows there (1.10 / 1.25 / 1.30 / 1.30 V), and below 1.58 V
+       with three sigma of mismatch. The trip was lowered by case 34.
      - supply_good bench, rows trip_rise, trip_rise_mismatch,
        trip_rise_good_* and supply_good_idd; ramp bench at ss_cold, where
        the ramp stops at exactly 1.62 V
+
+6. Review of the supply-good wake and the repairs
+================================================
+
+The change of section 5 was read once before it landed by a reviewer with no
+part in it, given the specification, the plan's second revision and the
+change. It simulated the four locked corners and the four crossings, with
+stress decks of its own (a supply dip while awake, a short deep dip, PD
+toggled through a ramp) that were not kept. Its findings and what became of
+each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 34
+     - At the crossing of ss transistors with low resistors at -40 C
+       (ss_low_cold, 1.62 V) the rising trip was 1.613 V, above 1.58 V. Of
+       10 mismatch samples on a slow ramp to 1.62 V, one never released and
+       four released only once the ramp had stopped. The trip current is
+       set by the absolute resistance of the 2.8 Mohm load, and the locked
+       corners pair ss only with high resistors.
+     - high
+     - RB1 shortened from 145 um to 40 um, so every trip falls by about
+       60 mV: 1.549 V nominal and 1.565 V in the worst of 10 samples at
+       ss_low_cold, 1.348 V at ff_hot. A trip current independent of the
+       absolute resistance was suggested and not built. The crossings now
+       include the supply_good, ramp and whole benches.
+     - make crossings; supply_good bench at the crossings with 10 samples
+       (signoff sim, run once for this change)
+   * - 35
+     - The same cause at PD release with VDD fixed at 1.62 V: at ss_low_cold
+       2 of 10 mismatch samples of the whole bench never raised an enable
+       within 3 us, which breaks the wake row there.
+     - high
+     - As case 34. Afterwards all 10 samples wake in 1.03 us to 1.14 us, and
+       on the 10 us ramp the release comes at 1.563 V to 1.606 V.
+     - whole and ramp benches at ss_low_cold with 10 samples (signoff sim,
+       run once for this change)
+   * - 36
+     - The detector's awake current exceeded 2 uA at three sigma at a
+       1.62 V supply: mean plus three sigma 2.09 uA at ss_low_hot and
+       2.11 uA at ff_hot with VDD at 1.62 V. The row supply_good_idd is
+       nominal only.
+     - low
+     - The lower trip keeps the sense node further from x1's threshold once
+       the supply is good. Over 10 samples the largest current is 1.74 uA
+       at ff_hot and 1.34 uA at ss_low_hot. No row on the sampled current
+       was added.
+     - supply_good bench with 10 samples at the four corners and four
+       crossings (signoff sim, run once for this change)
+
+The reviewer also simulated, and found sound: the trips and hysteresis at
+the four corners with mismatch; the 10 us ramp at every corner; a dip to
+1.3 V for 5 us while awake and a 200 ns dip to 1.0 V at ff_hot, each of
+which clears RDY and re-wakes cleanly (overshoot 3.2 mV to 13.6 mV); PD
+toggled through the ramp and across the release; PD released below the
+trip, which wakes nothing; and a supply resistance estimate under which the
+hysteresis does not chatter (about 25 ohm to 36 ohm, estimated). These ran
+on the trip before case 34. The long power-down repair, the warm-up
+divider's release and the 0.4 V rows were read but not simulated in this
+review.
