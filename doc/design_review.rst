@@ -416,7 +416,7 @@ each are below.
        60 mV: 1.549 V nominal and 1.565 V in the worst of 10 samples at
        ss_low_cold, 1.348 V at ff_hot. A trip current independent of the
        absolute resistance was suggested and not built. The crossings now
-       include the supply_good, ramp and whole benches.
+       run the supply_good and ramp benches beside whole.
      - make crossings; supply_good bench at the crossings with 10 samples
        (signoff sim, run once for this change)
    * - 35
@@ -434,10 +434,10 @@ each are below.
        2.11 uA at ff_hot with VDD at 1.62 V. The row supply_good_idd is
        nominal only.
      - low
-     - The lower trip keeps the sense node further from x1's threshold once
-       the supply is good. Over 10 samples the largest current is 1.74 uA
-       at ff_hot and 1.34 uA at ss_low_hot. No row on the sampled current
-       was added.
+     - No change of its own. With the trip lowered by case 34, the largest
+       current over 10 samples is 1.74 uA at ff_hot and 1.34 uA at
+       ss_low_hot; the path of the earlier excess was not probed. No row on
+       the sampled current was added.
      - supply_good bench with 10 samples at the four corners and four
        crossings (signoff sim, run once for this change)
 
