@@ -123,8 +123,9 @@ the whole and rewake benches met every row at that corner, found by running
 both at fixed supplies in steps of 0.05 V to 0.1 V on the landed circuit
 (`signoff sim ... --at vdd=...`, not kept). At tt 1.10 V passed the re-wake
 after 300 ns by 0.02 mV, and at ss_cold 1.25 V passed nic_start with
-5.87 mV against 6 mV. At ff_hot 1.30 V is an upper bound, because 1.1 V and
-1.2 V were not run.
+5.87 mV against 6 mV. At ff_hot 1.30 V is an upper bound: on this revision,
+in a scratch copy with the detector's output held low, both benches met
+every row there at 1.20 V and 1.25 V as well.
 
 The listed cases below are printed by the same run and judged by no row.
 
@@ -430,7 +431,8 @@ where both ended in SIGNOFF PASS, and were not repeated on this one.
 - A wake after a long power-down still moves the line by 44.0 mV to 48.5 mV, about 12 mV inside the 60 mV rows. What remains is the sag of NLOAD after EN_MAIN and the footer's kick at EN_MAIN (finding 17), which were not changed.
 - The limit of 30 mV on long_pd_preset leaves room for the mismatch between the replica and M6, which no run has drawn.
 - The warm-up divider's current decays as MWSLOW's gate discharges through a diode, and has not reached zero by the end of the whole bench (0.26 uA to 1.07 uA from 2.5 us to 3 us). It was not simulated under mismatch, nor past 3 us.
-- The supply-good trip floors come from supply steps of the whole and rewake benches that were not kept. At tt and ss_cold they passed with 0.02 mV and 0.13 mV to spare, and at ff_hot the floor of 1.30 V is an upper bound. On the 10 us ramp the release comes about 35 mV above the slow-ramp trip, 1.557 V at ss_cold against 1.58 V, because the sense node is slow; the mismatch row uses the slow ramp.
+- The supply-good trip floors come from supply steps of the whole and rewake benches that were not kept, on the landed circuit before the Miller switch. At tt and ss_cold they passed with 0.02 mV and 0.13 mV to spare, and at ff_hot the floor of 1.30 V is an upper bound. On the 10 us ramp the release comes about 35 mV above the slow-ramp trip because the sense node is slow, up to 1.606 V in 10 samples at the ss_low_cold crossing; the mismatch row uses the slow ramp.
+- The trip current of the supply-good detector is set by the absolute value of a res_high_po load, so the trip moves by about 90 mV between the resistor corners, and the lowest trip (1.348 V at ff_hot, falling trip 1.304 V) leaves little room above the ff_hot floor. A trip current independent of the absolute resistance was not tried.
 - No bench drops the supply below the falling trip while the macro is awake.
 - VDD must not be switched off while another domain holds the line: the holder then drives 65 uA to 86 uA into the dead supply at 125 C (section 2.6, finding 24).
 - The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
