@@ -315,12 +315,12 @@ ss_cold / ss_hot / ff_hot unless marked.
      - high
      - supply_good, an always-on detector gated by PD, holds the
        sequencer's reset and the enable clamps through seq_power until VDD
-       passes its rising trip. After: the release comes at VDD of 1.512 / 1.557 / 1.467 /
-       1.426 V, OUT peaks 4.1 / 2.8 / 4.2 / 22.4 mV above its settled value
+       passes its rising trip. After: the release comes at VDD of 1.452 / 1.502 / 1.408 /
+       1.370 V, OUT peaks 4.1 / 2.8 / 4.3 / 22.0 mV above its settled value
        and RDY rises 0.57 / 0.46 / 0.58 / 0.66 us after the far end's entry
        into its band (signoff run of line_driver.toml). On the 100 us ramp
-       at tt the release comes at 1.490 V and RDY 0.57 us after the entry
-       (make ramp_slow).
+       at tt the release came at 1.490 V and RDY 0.57 us after the entry
+       (make ramp_slow, run before the trip was lowered by case 34).
      - ramp bench, rows ramp_peak_out, ramp_peak_far and ramp_rdy_order,
        every corner; the 100 us ramp by make ramp_slow at tt
    * - 24

@@ -59,8 +59,8 @@ every one of the four corners.
 | net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.14 pF | ff_hot | tt 8.79, ss_cold 8.81, ss_hot 8.93 pF | extracted core |
 | cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.25 pF | ff_hot | 40 samples from 8.25 to 11.16 pF | extracted core |
 | settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 112.6 ns | ss_cold | tt 74.4, ss_hot 99.3, ff_hot 43.8 ns | extracted core |
-| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.163 us | ss_cold | tt 0.952, ss_hot 1.050, ff_hot 0.865 us | extracted core |
-| wake_mismatch: 10 samples a corner | at most 2 us | 1.267 us | | 40 samples from 0.819 us | extracted core |
+| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.163 us | ss_cold | tt 0.952, ss_hot 0.950, ff_hot 0.865 us | extracted core |
+| wake_mismatch: 10 samples a corner | at most 2 us | 1.184 us | | 40 samples from 0.819 us | extracted core |
 | function_tt: far-end error after wake, tt | at most 6 mV | 0.036 mV | tt | | extracted core |
 | function: far-end error after wake | at most 6 mV | 0.258 mV | ff_hot | tt 0.036, ss_cold 0.106, ss_hot 0.002 mV | extracted core |
 | ipd: power-down current at 125 C | at most 1 uA | 0.103 uA | ff_hot | tt 0.024, ss_cold 0.0087, ss_hot 0.0087 uA | extracted core |
@@ -91,32 +91,32 @@ with the converter core extracted.
 |---|---|---|---|---|---|
 | pd_entry_out: step on OUT at PD entry (mV) | at most 60 | 24.5 | 25.5 | 30.8 | 26.5 |
 | pd_entry_far: step at the far end at PD entry (mV) | at most 60 | 24.4 | 25.5 | 30.8 | 26.5 |
-| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 3.8 | 2.8 | 4.1 | 26.2 |
+| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 3.8 | 2.8 | 4.1 | 26.1 |
 | wake_over_far: overshoot at the far end, wake from 0 V (mV) | at most 60 | 3.7 | 2.8 | 4.1 | 25.1 |
-| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 42.3 | 39.7 | 49.7 | 49.9 |
-| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 29.0 | 29.9 | 37.2 | 36.3 |
-| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 40.7 | 38.1 | 48.1 | 48.3 |
-| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 27.8 | 28.6 | 35.4 | 34.1 |
-| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 17.3 | 27.7 | 23.5 | 24.0 |
-| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 16.7 | 26.9 | 22.9 | 22.6 |
+| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 42.3 | 39.4 | 49.8 | 49.9 |
+| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 29.0 | 29.7 | 37.2 | 36.3 |
+| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 40.7 | 38.1 | 48.1 | 48.4 |
+| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 27.8 | 28.7 | 35.4 | 34.1 |
+| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 17.3 | 27.7 | 23.3 | 24.0 |
+| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 16.7 | 26.9 | 22.7 | 22.6 |
 | long_pd_float_out: OUT, long power-down, line floating (mV) | at most 60 | 46.9 | 44.0 | 48.5 | 47.2 |
 | long_pd_float_far: far end, the same (mV) | at most 60 | 45.4 | 43.6 | 47.3 | 45.2 |
 | long_pd_held_out: OUT, long power-down, line held (mV) | at most 60 | 46.9 | 44.0 | 48.5 | 47.1 |
 | long_pd_held_far: far end, the same (mV) | at most 60 | 45.4 | 43.5 | 47.3 | 45.1 |
-| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 3.2 | 1.9 | 8.2 | 9.3 |
-| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.79 | 1.22 | 0.61 | 0.84 |
+| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 3.2 | 1.9 | 7.3 | 9.3 |
+| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.80 | 1.22 | 0.61 | 0.82 |
 | ugb_low_ref: crossover, VREF at 0.4 V (MHz) | at least 6 | 9.83 | 7.71 | 7.96 | 9.75 |
 | pm_low_ref: main-loop margin, VREF at 0.4 V (deg) | at least 55 | 79.0 | 84.6 | 82.8 | 77.4 |
 | nic_pm_low_ref: converter loop margin, VREF at 0.4 V (deg) | at least 45 | 63.2 | 62.9 | 69.4 | 67.5 |
 | cancel_low_ref: cancellation, OUT at 0.4 V (pF) | 7 to 13 | 9.71 | 11.04 | 10.64 | 7.88 |
 | net_load_low_ref: lowest net load, OUT at 0.4 V (pF) | at least 2 | 8.76 | 8.83 | 9.23 | 7.35 |
-| trip_rise: supply-good rising trip (V) | at most 1.58 | 1.489 | 1.523 | 1.439 | 1.405 |
-| trip_rise_good_*: the same, each corner's own floor (V) | at least 1.10 / 1.25 / 1.30 / 1.30 | 1.489 | 1.523 | 1.439 | 1.405 |
-| trip_rise_mismatch: mean plus 3 sigma, 10 samples a corner (V) | at most 1.58 | | 1.547 (worst) | | |
-| supply_good_idd: detector current, awake (uA) | at most 2 | 1.15 | 0.89 | 0.88 | 1.72 |
-| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 4.1 | 2.8 | 4.2 | 22.4 |
-| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.8 | 4.2 | 21.6 |
-| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.572 | 0.464 | 0.577 | 0.656 |
+| trip_rise: supply-good rising trip (V) | at most 1.58 | 1.429 | 1.465 | 1.379 | 1.348 |
+| trip_rise_good_*: the same, each corner's own floor (V) | at least 1.10 / 1.25 / 1.30 / 1.30 | 1.429 | 1.465 | 1.379 | 1.348 |
+| trip_rise_mismatch: mean plus 3 sigma, 10 samples a corner (V) | at most 1.58 | | 1.489 (worst) | | |
+| supply_good_idd: detector current, awake (uA) | at most 2 | 1.19 | 0.96 | 0.89 | 1.67 |
+| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 4.1 | 2.8 | 4.3 | 22.0 |
+| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.8 | 4.3 | 21.3 |
+| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.570 | 0.464 | 0.575 | 0.655 |
 
 Each corner's floor of the supply-good trip is the lowest supply at which
 the whole and rewake benches met every row at that corner, found by running
@@ -132,9 +132,9 @@ The listed cases below are printed by the same run and judged by no row.
 | Case | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Output slew rate into the line (V/us) | 5.97 | 3.62 | 5.18 | 8.82 | settle |
-| VDD at the supply-good release, 10 us ramp (V) | 1.512 | 1.557 | 1.467 | 1.426 | ramp |
-| Release to far end within 1%, 10 us ramp (us) | 0.954 | 1.054 | 0.892 | 0.769 | ramp |
-| Supply-good falling trip (V) | 1.441 | 1.472 | 1.390 | 1.360 | supply_good |
+| VDD at the supply-good release, 10 us ramp (V) | 1.452 | 1.502 | 1.408 | 1.370 | ramp |
+| Release to far end within 1%, 10 us ramp (us) | 0.888 | 0.990 | 0.860 | 0.854 | ramp |
+| Supply-good falling trip (V) | 1.382 | 1.412 | 1.332 | 1.304 | supply_good |
 | Back-drive from a held line into VDD at 0 V, 125 C (uA) | 74.7 | 65.0 | 65.0 | 85.7 | pd |
 | Converter core alone, cancelled capacitance (pF) | 9.77 | 11.11 | 10.93 | 8.33 | nic_alone, `signoff run signoff/nic_core.toml` |
 
@@ -280,10 +280,10 @@ extracted.
 | Settling, model (ns) | 70.8 | 109.7 | 91.1 | 42.3 |
 | Settling, transistors (ns) | 74.4 | 112.6 | 99.3 | 43.8 |
 | Settling error, row model_settle, limit 15% | 4.79% | 2.55% | 8.24% | 3.52% |
-| Supply-good start, good_start deck (ns) | 56.7 | 169.0 | 138.2 | 34.1 |
-| Wake, model (us) | 0.847 | 1.022 | 0.972 | 0.805 |
-| Wake, transistors (us) | 0.952 | 1.163 | 1.050 | 0.864 |
-| Wake error, model less transistors | -11.0% | -12.1% | -7.4% | -6.9% |
+| Supply-good start, good_start deck (ns) | 50.2 | 130.0 | 117.0 | 30.3 |
+| Wake, model (us) | 0.847 | 1.022 | 0.872 | 0.805 |
+| Wake, transistors (us) | 0.952 | 1.163 | 0.950 | 0.864 |
+| Wake error, model less transistors | -11.0% | -12.1% | -8.2% | -6.9% |
 
 The settling error meets the 15% limit at every corner, but the goal of 5%
 is missed at ss_hot (8.24%). On the previous revision, at 7.41%, the
@@ -337,11 +337,11 @@ ff_hot.
 |---|---|---|---|
 | 1. Wake after a long power-down (Miller capacitor switched out and shorted while EN is low) | OUT, line floating (mV) | 108.1 / 96.0 / 117.7 / 113.5 | 46.9 / 44.0 / 48.5 / 47.2 |
 | | OUT, far end held until EN_MAIN (mV) | 59.6 / 47.7 / 65.8 / 68.3 | 46.9 / 44.0 / 48.5 / 47.1 |
-| 2. Supply-good wake (supply_good) | far end above its settled value, 10 us ramp, PD low (mV) | 100.6 / 149.0 / 47.9 / 86.6 | 4.0 / 2.8 / 4.2 / 21.6 |
-| | RDY after the far end's entry into 1% (us) | -0.372 / -0.258 / -0.744 / -0.489 | 0.572 / 0.464 / 0.577 / 0.656 |
+| 2. Supply-good wake (supply_good) | far end above its settled value, 10 us ramp, PD low (mV) | 100.6 / 149.0 / 47.9 / 86.6 | 4.0 / 2.8 / 4.3 / 21.3 |
+| | RDY after the far end's entry into 1% (us) | -0.372 / -0.258 / -0.744 / -0.489 | 0.570 / 0.464 / 0.575 / 0.655 |
 | | 100 us ramp at tt: VDD at RDY, peak at the far end | 0.771 V, 81.3 mV | 1.520 V, 4.2 mV |
 | 3. Warm-up divider cut after EN_NIC (MWSLOW) | its current from OUT, 2.5 us to 3 us of the whole bench (uA) | 18.76 / 17.10 / 15.67 / 20.57 | 0.53 / 0.26 / 0.80 / 1.07 |
-| | nic_start (mV) | 0.69 / 0.56 / 0.48 / 0.74 | 0.79 / 1.22 / 0.61 / 0.84 |
+| | nic_start (mV) | 0.69 / 0.56 / 0.48 / 0.74 | 0.80 / 1.22 / 0.61 / 0.82 |
 
 The ramp figures before come from a copy of the landed revision (`signoff sim
 ... ramp`, not kept), and the 100 us ramp from `make ramp_slow`. The divider
