@@ -214,15 +214,15 @@ corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settle_mismatch (ns) | at most 400 | 75.9 | 118.7 | 99.9 | 43.7 |
-| ugb_mismatch (MHz) | at least 6 | 9.17 | 6.67 | 7.55 | 12.12 |
-| ugb_stretch_mismatch (MHz) | at least 10 | 9.17 (missed) | 6.67 (missed) | 7.55 (missed) | 12.12 |
-| pm_mismatch (deg) | at least 55 | 76.98 | 81.64 | 80.19 | 70.60 |
-| nic_pm_mismatch (deg) | at least 45 | 59.40 | 60.15 | 66.72 | 59.59 |
+| settle_mismatch (ns) | at most 400 | 77.1 | 120.1 | 102.5 | 45.2 |
+| ugb_mismatch (MHz) | at least 6 | 9.31 | 6.79 | 7.72 | 12.32 |
+| ugb_stretch_mismatch (MHz) | at least 10 | 9.31 (missed) | 6.79 (missed) | 7.72 (missed) | 12.32 |
+| pm_mismatch (deg) | at least 55 | 78.35 | 83.58 | 82.25 | 71.70 |
+| nic_pm_mismatch (deg) | at least 45 | 59.51 | 60.63 | 66.68 | 59.81 |
 
-The stretch bandwidth of 10 MHz is missed by 29 of the 40 samples: all those
-at ss_cold and ss_hot and nine of the ten at tt. The binding 6 MHz holds with
-0.67 MHz to spare. The offset sigma under mismatch (30 samples a
+The stretch bandwidth of 10 MHz is missed by 28 of the 40 samples: all those
+at ss_cold and ss_hot and eight of the ten at tt. The
+binding 6 MHz holds with 0.79 MHz to spare. The offset sigma under mismatch (30 samples a
 corner) is a row of the sign-off run itself, in the table above.
 
 `make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
