@@ -226,39 +226,54 @@ binding 6 MHz holds with 0.79 MHz to spare. The offset sigma under mismatch (30 
 corner) is a row of the sign-off run itself, in the table above.
 
 `make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
-offset, whole, pd and rewake benches at the crossings of the specification's
-ranges that CI does not run, with the converter core extracted and no
-mismatch. They are ff at 1.98 V and -40 C (ff_cold), ff at 1.62 V and 125 C
-(ff_hot_low), both with low resistors and capacitors, and ss transistors with
-low resistors and capacitors at 1.62 V, cold and hot (ss_low_cold,
-ss_low_hot). It was run on this revision, on the final netlists. No row is missed there except
-the stretch bandwidth, which is met at all four.
+offset, whole, pd, rewake, long_pd, supply_good and ramp benches at the
+crossings of the specification's ranges that CI does not run, with the
+converter core extracted and no mismatch. They are ff at 1.98 V and -40 C
+(ff_cold), ff at 1.62 V and 125 C (ff_hot_low), both with low resistors and
+capacitors, and ss transistors with low resistors and capacitors at 1.62 V,
+cold and hot (ss_low_cold, ss_low_hot). It was run on this revision, on the
+final netlists; its rows drawn to named corners are left out, and the loop
+benches at VREF = 0.6 V were run once more with `signoff sim ... --at
+vref_dc=0.6`, because the crossing run keeps only the rows at 0.4 V.
 
 | Figure | ff_cold | ff_hot_low | ss_low_cold | ss_low_hot |
 |---|---|---|---|---|
-| Unity-gain bandwidth (MHz) | 12.37 | 11.60 | 11.96 | 12.71 |
-| Main-loop phase margin (deg) | 74.0 | 70.5 | 73.5 | 70.2 |
-| Converter loop phase margin (deg) | 57.8 | 63.8 | 53.4 | 57.6 |
-| Cancelled capacitance (pF) | 8.62 | 8.33 | 8.74 | 8.62 |
-| Lowest net load (pF) | 6.98 | 7.58 | 6.98 | 6.75 |
-| 1% settling, rising step (ns) | 50.1 | 44.2 | 51.0 | 40.2 |
-| Bias start-up (ns) | 75.3 | 82.2 | 89.5 | 84.6 |
-| Offset, no mismatch (mV) | 0.085 | -0.095 | 0.203 | 0.042 |
-| Wake (us) | 0.835 | 0.769 | 0.833 | 0.767 |
-| Far-end error after wake (mV) | 0.096 | 0.278 | 0.021 | 0.139 |
+| Unity-gain bandwidth (MHz) | 12.60 | 11.85 | 12.28 | 13.10 |
+| Main-loop phase margin (deg) | 75.1 | 72.0 | 75.9 | 72.6 |
+| Converter loop phase margin (deg) | 57.1 | 63.1 | 52.1 | 56.9 |
+| Cancelled capacitance (pF) | 8.57 | 8.29 | 8.70 | 8.58 |
+| Lowest net load (pF) | 7.03 | 7.62 | 7.03 | 6.79 |
+| Crossover at VREF = 0.4 V (MHz) | 12.73 | 9.41 | 12.84 | 12.67 |
+| Converter loop margin at VREF = 0.4 V (deg) | 58.5 | 67.4 | 52.5 | 60.9 |
+| 1% settling, rising step (ns) | 51.3 | 46.4 | 53.8 | 43.7 |
+| Bias start-up (ns) | 75.3 | 82.2 | 87.1 | 84.6 |
+| Offset, no mismatch (mV) | 0.133 | 0.006 | 0.252 | 0.103 |
+| Wake (us) | 0.939 | 0.870 | 1.037 | 0.968 |
+| Far-end error after wake (mV) | 0.048 | 0.179 | 0.071 | 0.079 |
 | Supply current (mA) | 1.10 | 1.55 | 1.05 | 1.69 |
-| Power-down current (uA) | 0.0012 | 0.089 | 0.0006 | 0.0080 |
-| Step on OUT after EN_NIC (mV) | 0.84 | 0.50 | 0.57 | 0.59 |
-| Step on OUT at PD entry (mV) | 20.0 | 28.2 | 31.6 | 36.4 |
-| Overshoot on OUT, fresh wake (mV) | 13.1 | 32.9 | 13.3 | 28.8 |
-| OUT, re-wake after 300 ns (mV) | 37.6 | 50.5 | 44.4 | 57.7 |
-| Far end, re-wake after 300 ns (mV) | 24.6 | 36.6 | 35.0 | 45.7 |
-| OUT, re-wake after 20 ns (mV) | 36.3 | 49.3 | 43.5 | 56.4 |
-| OUT, line held until EN_MAIN (mV) | 38.4 | 50.1 | 41.5 | 59.5 |
-| Far end, line held until EN_MAIN (mV) | 36.6 | 48.1 | 39.9 | 57.1 |
+| Power-down current (uA) | 0.0012 | 0.090 | 0.0005 | 0.0086 |
+| Step on OUT after EN_NIC (mV) | 0.88 | 0.62 | 1.22 | 0.65 |
+| Step on OUT at PD entry (mV) | 20.5 | 29.0 | 35.6 | 38.1 |
+| Overshoot on OUT, fresh wake (mV) | 5.5 | 23.8 | 3.6 | 12.5 |
+| OUT, re-wake after 300 ns (mV) | 37.8 | 52.0 | 49.5 | **60.4 (missed)** |
+| Far end, re-wake after 300 ns (mV) | 24.5 | 39.3 | 47.2 | 43.8 |
+| OUT, re-wake after 20 ns (mV) | 36.5 | 50.5 | 48.5 | 58.6 |
+| OUT, line held until EN_MAIN (mV) | 23.0 | 25.8 | 56.9 | 47.5 |
+| OUT, long power-down, line floating (mV) | 44.5 | 49.1 | **83.3 (missed)** | **74.7 (missed)** |
+| OUT, long power-down, line held (mV) | 44.5 | 49.1 | **83.2 (missed)** | **74.4 (missed)** |
+| Supply-good rising trip (V) | 1.480 | 1.348 | 1.549 | 1.492 |
+| Supply-good current (uA) | 1.57 | 1.53 | 1.16 | 1.27 |
+| Far end above settled, 10 us ramp (mV) | 5.6 | 21.1 | 3.8 | 11.3 |
+| RDY after the far end's entry, 10 us ramp (us) | 0.578 | 0.654 | 0.590 | 0.660 |
 
-The held-line case at ss_low_hot, 59.5 mV at OUT, is within its 60 mV limit
-by 0.5 mV only.
+Three rows of the project's own are missed at the crossings, all with
+resistors and capacitors low on ss transistors. The wake after a long power-down
+moves OUT by 83.3 mV at ss_low_cold and 74.7 mV at ss_low_hot against
+60 mV, at the far end by 81.9 mV and 72.4 mV, and the re-wake after a 300 ns
+pulse reaches 60.4 mV at OUT at ss_low_hot. Their causes were not analysed.
+They stand in `signoff/pending` and in section 5. The supply-good trip at
+ss_low_cold (1.549 V) was lowered for these crossings; design review case
+34 gives the figures before.
 
 ### 2.4 The real-number model
 
@@ -436,7 +451,7 @@ where both ended in SIGNOFF PASS, and were not repeated on this one.
 - No bench drops the supply below the falling trip while the macro is awake.
 - VDD must not be switched off while another domain holds the line: the holder then drives 65 uA to 86 uA into the dead supply at 125 C (section 2.6, finding 24).
 - The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
-- @crossings_limit@
+- Three rows of the project's own are missed at the crossings ss_low_cold and ss_low_hot, which CI does not run: the wake after a long power-down moves OUT by up to 83.3 mV against 60 mV, and the re-wake after 300 ns reaches 60.4 mV at ss_low_hot (section 2.3). Their causes were not analysed.
 - The stretch bandwidth of 10 MHz is met only at ff_hot and its crossings.
 - With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to about 6.5 MHz at ss_cold (the datasheet, section 8). No row judges that state.
 - The real-number model misses its 5% goal at ss_hot (8.24%), and wakes 7% to 12% early (section 2.4).
