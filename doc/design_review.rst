@@ -451,3 +451,10 @@ hysteresis does not chatter (about 25 ohm to 36 ohm, estimated). These ran
 on the trip before case 34. The long power-down repair, the warm-up
 divider's release and the 0.4 V rows were read but not simulated in this
 review.
+
+After these fixes, make crossings on the final netlists found three rows of
+the project's own missed at the ss crossings with low resistors and
+capacitors: the wake after a long power-down moves OUT by 83.3 mV at
+ss_low_cold and 74.7 mV at ss_low_hot, and the re-wake after a 300 ns pulse
+reaches 60.4 mV at ss_low_hot, against 60 mV. Their causes were not
+analysed. They are open and stand in signoff/pending.
