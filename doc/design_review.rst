@@ -319,8 +319,8 @@ ss_cold / ss_hot / ff_hot unless marked.
        1.370 V, OUT peaks 4.1 / 2.8 / 4.3 / 22.0 mV above its settled value
        and RDY rises 0.57 / 0.46 / 0.58 / 0.66 us after the far end's entry
        into its band (signoff run of line_driver.toml). On the 100 us ramp
-       at tt the release came at 1.490 V and RDY 0.57 us after the entry
-       (make ramp_slow, run before the trip was lowered by case 34).
+       at tt the release comes at 1.430 V and RDY 0.56 us after the entry
+       (make ramp_slow).
      - ramp bench, rows ramp_peak_out, ramp_peak_far and ramp_rdy_order,
        every corner; the 100 us ramp by make ramp_slow at tt
    * - 24

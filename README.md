@@ -354,7 +354,7 @@ ff_hot.
 | | OUT, far end held until EN_MAIN (mV) | 59.6 / 47.7 / 65.8 / 68.3 | 46.9 / 44.0 / 48.5 / 47.1 |
 | 2. Supply-good wake (supply_good) | far end above its settled value, 10 us ramp, PD low (mV) | 100.6 / 149.0 / 47.9 / 86.6 | 4.0 / 2.8 / 4.3 / 21.3 |
 | | RDY after the far end's entry into 1% (us) | -0.372 / -0.258 / -0.744 / -0.489 | 0.570 / 0.464 / 0.575 / 0.655 |
-| | 100 us ramp at tt: VDD at RDY, peak at the far end | 0.771 V, 81.3 mV | 1.520 V, 4.2 mV |
+| | 100 us ramp at tt: VDD at RDY, peak at the far end | 0.771 V, 81.3 mV | 1.459 V, 4.2 mV |
 | 3. Warm-up divider cut after EN_NIC (MWSLOW) | its current from OUT, 2.5 us to 3 us of the whole bench (uA) | 18.76 / 17.10 / 15.67 / 20.57 | 0.53 / 0.26 / 0.80 / 1.07 |
 | | nic_start (mV) | 0.69 / 0.56 / 0.48 / 0.74 | 0.80 / 1.22 / 0.61 / 0.82 |
 
