@@ -413,10 +413,9 @@ Two commands do all the set-up on a fresh machine:
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
 On a clean clone with an empty HOME, `.ci/run` passed its 62 own tests, gave
 SIGNOFF PASS for both configurations (line_driver: 50 of 50 rows and 5 of 5
-planted faults) and took 1633 s of wall time on eight cores, shared with the
-datasheet's runs. That clone was of the revision before the last changes to
-the README, the datasheet, the design review and the open-item list, which
-change no source, bench or configuration.
+planted faults) and took 1453 s of wall time on eight cores. That clone was
+of the revision before this sentence was written; an earlier clone, run
+while the datasheet's runs shared the machine, took 1633 s.
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
 tables and curves, and runs the sign-off and mismatch runs again first when
