@@ -22,11 +22,16 @@ vpd pd_source 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 rpd_float pd_source pd_float 50
 rpd_held  pd_source pd_held  50
 
+* mode pin of both macros, 1 for the low-power mode
+.param lp = 0
+vlp lp_source 0 {lp*vdd}
+rlp lp_source lp 1k
+
 * macros into their lines, 100 Mohm bleed at each far end
-xfloat vdd_float 0 vref_float out_float pd_float clk_float rdy_float line_driver
+xfloat vdd_float 0 vref_float out_float pd_float clk_float rdy_float lp line_driver
 xline_float out_float far_float line
 rbleed_float far_float 0 100meg
-xheld vdd_held 0 vref_held out_held pd_held clk_held rdy_held line_driver
+xheld vdd_held 0 vref_held out_held pd_held clk_held rdy_held lp line_driver
 xline_held out_held far_held line
 rbleed_held far_held 0 100meg
 

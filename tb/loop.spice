@@ -12,16 +12,22 @@ vref vref_source 0 {vref_dc}
 rref vref_source vref 1k
 ven  en   0 {vdd}
 
+* converter enables, low in the low-power mode
+.param lp = 0
+ven_nic en_nic_source 0 {vdd*(1-lp)}
+ren_nic en_nic_source en_nic 1k
+
 * loop broken at FB, line attached
-xdut vdd 0 vref out tian_x nout nload en en en ald_core
+xdut vdd 0 vref out tian_x nout nload en en en_nic en_nic ald_core
 vtian out tian_x dc 0 ac 0
 itian 0 tian_x dc 0 ac 0
 xline out far line
 
-* NOUT joined to NLOAD, or NLOAD held at the clip level
+* NOUT joined to NLOAD, or NLOAD held at the clip level. In the low-power
+* mode NLOAD is tied to OUT, so the clip source sits at the reference.
 rjoin  nout  nload 1m
 rclip  nload clip  1e12
-vclip  clip  0 0.3
+vclip  clip  0 {lp > 0.5 ? vref_dc : 0.3}
 
 .control
 .include measure/loop_gain.ctl

@@ -16,7 +16,7 @@ ren     en_source en 1k
 ren_nic en_nic 0 1k
 
 * loop broken at FB, line attached, NOUT joined to NLOAD
-xdut vdd 0 vref out tian_x nload nload en en en_nic ald_core
+xdut vdd 0 vref out tian_x nload nload en en en en_nic ald_core
 vtian out tian_x dc 0 ac 0
 itian 0 tian_x dc 0 ac 0
 xline out far line

@@ -13,7 +13,7 @@ rref vref_source vref 1k
 ven  en   0 {vdd}
 
 * converter loop broken between NOUT and NLOAD
-xdut vdd 0 vref out out nout tian_x en en en ald_core
+xdut vdd 0 vref out out nout tian_x en en en en ald_core
 vtian nout tian_x dc 0 ac 0
 itian 0 tian_x dc 0 ac 0
 xline out far line

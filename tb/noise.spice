@@ -23,7 +23,7 @@ ven en_source 0 {vdd}
 ren en_source en 1k
 
 * both loops closed, line attached
-xdut vdd 0 vref out out nload nload en en en ald_core
+xdut vdd 0 vref out out nload nload en en en en ald_core
 xline out far line
 
 * poly resistor check, a kit resistor against an ideal one, 1 uA each

@@ -10,7 +10,7 @@ vref vref_source 0 0.6
 rref vref_source vref 1k
 ven  en   0 {vdd}
 
-xdut vdd 0 vref out out nload nload en en en ald_core
+xdut vdd 0 vref out out nload nload en en en en ald_core
 xline out far line
 
 .control

@@ -18,14 +18,19 @@ rclk clk_source clk 50
 vpd  pd_source 0 {vdd}
 rpd  pd_source pd 50
 
-xdut vdd 0 vref out pd clk rdy line_driver
+* mode pin, 1 for the low-power mode
+.param lp = 0
+vlp lp_source 0 {lp*vdd}
+rlp lp_source lp 1k
+
+xdut vdd 0 vref out pd clk rdy lp line_driver
 xline out far line
 
 .control
 tran 1n 2u
 
 * ten whole clock periods
-set delivered_sources = ( vdd vref vline vclk vpd )
+set delivered_sources = ( vdd vref vline vclk vpd vlp )
 let delivered_from = 1u
 let delivered_to = 2u
 .include measure/delivered.ctl

@@ -14,7 +14,7 @@ rref vref_source vref 1k
 ren vdd en 1k
 
 * both loops closed, line attached
-xdut vdd 0 vref out out nload nload en en en ald_core
+xdut vdd 0 vref out out nload nload en en en en ald_core
 xline out far line
 
 .control

@@ -9,12 +9,17 @@
 vdd vdd 0 {vdd}
 ven en  0 {vdd}
 
+* converter enables, low in the low-power mode
+.param lp = 0
+ven_nic en_nic_source 0 {vdd*(1-lp)}
+ren_nic en_nic_source en_nic 1k
+
 * reference through 1 kohm, 5 ns edges
 vref vref_source 0 pwl(0 0.4 100n 0.4 105n 0.6 1.1u 0.6 1.105u 0.4)
 rref vref_source vref 1k
 
 * both loops closed
-xdut vdd 0 vref out out nload nload en en en ald_core
+xdut vdd 0 vref out out nload nload en en en_nic en_nic ald_core
 xline out far line
 
 .control

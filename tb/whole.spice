@@ -18,7 +18,12 @@ vpd  pd_source 0 pwl(0 {vdd} 200n {vdd} 201n 0)
 rpd  pd_source pd 50
 
 * macro into the line, which starts at 0 V
-xdut vdd 0 vref out pd clk rdy line_driver
+* mode pin, 1 for the low-power mode
+.param lp = 0
+vlp lp_source 0 {lp*vdd}
+rlp lp_source lp 1k
+
+xdut vdd 0 vref out pd clk rdy lp line_driver
 xline out far line
 rbleed far 0 1meg
 
