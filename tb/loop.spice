@@ -7,6 +7,10 @@
 
 * supplies and reference, 0.4 V for the low-reference rows
 .param vref_dc = 0.6
+
+* line capacitance, 12 pF to 40 pF for the datasheet's line range
+.param line_c = 20p
+
 vdd  vdd  0 {vdd}
 vref vref_source 0 {vref_dc}
 rref vref_source vref 1k
@@ -21,7 +25,7 @@ ren_nic en_nic_source en_nic 1k
 xdut vdd 0 vref out tian_x nout nload en en en_nic en_nic ald_core
 vtian out tian_x dc 0 ac 0
 itian 0 tian_x dc 0 ac 0
-xline out far line
+xline out far line c_line={line_c}
 
 * NOUT joined to NLOAD, or NLOAD held at the clip level. In the low-power
 * mode NLOAD is tied to OUT, so the clip source sits at the reference.

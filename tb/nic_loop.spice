@@ -7,6 +7,10 @@
 
 * supplies and reference, 0.4 V for the low-reference rows
 .param vref_dc = 0.6
+
+* line capacitance, 12 pF to 40 pF for the datasheet's line range
+.param line_c = 20p
+
 vdd  vdd  0 {vdd}
 vref vref_source 0 {vref_dc}
 rref vref_source vref 1k
@@ -16,7 +20,7 @@ ven  en   0 {vdd}
 xdut vdd 0 vref out out nout tian_x en en en en ald_core
 vtian nout tian_x dc 0 ac 0
 itian 0 tian_x dc 0 ac 0
-xline out far line
+xline out far line c_line={line_c}
 
 .control
 .include measure/loop_gain.ctl
