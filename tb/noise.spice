@@ -22,8 +22,13 @@ rref vref_source vref 1k
 ven en_source 0 {vdd}
 ren en_source en 1k
 
+* converter enables, low in the low-power mode
+.param lp = 0
+ven_nic en_nic_source 0 {vdd*(1-lp)}
+ren_nic en_nic_source en_nic 1k
+
 * both loops closed, line attached
-xdut vdd 0 vref out out nload nload en en en en ald_core
+xdut vdd 0 vref out out nload nload en en en_nic en_nic ald_core
 xline out far line
 
 * poly resistor check, a kit resistor against an ideal one, 1 uA each

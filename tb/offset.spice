@@ -10,7 +10,12 @@ vref vref_source 0 0.6
 rref vref_source vref 1k
 ven  en   0 {vdd}
 
-xdut vdd 0 vref out out nload nload en en en en ald_core
+* converter enables, low in the low-power mode
+.param lp = 0
+ven_nic en_nic_source 0 {vdd*(1-lp)}
+ren_nic en_nic_source en_nic 1k
+
+xdut vdd 0 vref out out nload nload en en en_nic en_nic ald_core
 xline out far line
 
 .control

@@ -13,8 +13,13 @@ rref vref_source vref 1k
 * The enables come from the sequencer's switched rail, so they follow VDD.
 ren vdd en 1k
 
+* converter enables, held low in the low-power mode
+.param lp = 0
+bnic en_nic_source 0 v = {1-lp}*v(vdd)
+ren_nic en_nic_source en_nic 1k
+
 * both loops closed, line attached
-xdut vdd 0 vref out out nload nload en en en en ald_core
+xdut vdd 0 vref out out nload nload en en en_nic en_nic ald_core
 xline out far line
 
 .control
