@@ -21,9 +21,15 @@ SIGNOFF = ROOT / "build" / "signoff" / "line_driver"
 CORE = ROOT / "build" / "signoff" / "nic_core"
 MISMATCH = ROOT / "build" / "signoff" / "mismatch" / "spec" / "values.csv"
 EXTRA = ROOT / "build" / "datasheet" / "corners"
+EXTRA_LP = ROOT / "build" / "datasheet" / "corners_lp"
+LINES = ROOT / "build" / "datasheet" / "lines"
+LINES_NIC = ROOT / "build" / "datasheet" / "lines_nic"
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off", "soft_start"]
+EXTRA_LP_BENCHES = ["noise", "psrr", "soft_start", "rewake", "long_pd", "ramp"]
+LINE_PF = [12, 16, 20, 40]
+LP = "_lp_1.0"        # run folders of a bench in the low-power mode
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 PD_RELEASE_US = 0.2   # PD falls at 200 ns in tb/whole.spice
 
@@ -124,15 +130,18 @@ def row_values(path, row):
     return found
 
 
-def simulate_extra():
-    EXTRA.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *EXTRA_BENCHES, "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "2", "--out", str(EXTRA)]
+def simulate_extra(benches, folder, *at):
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(CORNERS),
+               "--samples", "0", "-j", "4", "--out", str(folder)]
+    for values in at:
+        command += ["--at", values]
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (EXTRA.parent / "corners.log").write_text(done.stdout + done.stderr)
+    log = folder.parent / f"{folder.name}.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        fail(f"signoff sim failed (see {EXTRA.parent / 'corners.log'})")
+        fail(f"signoff sim failed (see {log})")
 
 
 # ----------------------------------------------------------------------------
@@ -167,6 +176,145 @@ def per_corner(title, unit_rows, runs, suffix=""):
         rows.append([label, unit] + [number(runs(bench).figure(bench, corner + suffix, name) * scale)
                                      for corner in CORNERS] + [source])
     return list_table([title, "Unit"] + CORNERS + ["Run"], rows, [34, 8, 9, 9, 9, 9, 22])
+
+
+TRANSIENTS = [
+    ("Step on OUT at PD entry", "rewake", "pd_step_out_mv"),
+    ("Step at the far end at PD entry", "rewake", "pd_step_far_mv"),
+    ("Overshoot on OUT, wake from 0 V", "rewake", "fresh_over_out_mv"),
+    ("Overshoot at the far end, wake from 0 V", "rewake", "fresh_over_far_mv"),
+    ("OUT, re-wake after a 300 ns pulse", "rewake", "long_peak_out_mv"),
+    ("Far end, re-wake after a 300 ns pulse", "rewake", "long_peak_far_mv"),
+    ("OUT, re-wake after a 20 ns pulse", "rewake", "short_peak_out_mv"),
+    ("Far end, re-wake after a 20 ns pulse", "rewake", "short_peak_far_mv"),
+    ("OUT, line held until EN_MAIN", "rewake", "held_peak_out_mv"),
+    ("Far end, line held until EN_MAIN", "rewake", "held_peak_far_mv"),
+    ("OUT, wake after a long power-down, line floating", "long_pd", "float_peak_out_mv"),
+    ("Far end, wake after a long power-down, line floating", "long_pd", "float_peak_far_mv"),
+    ("OUT, wake after a long power-down, line held", "long_pd", "held_peak_out_mv"),
+    ("Far end, wake after a long power-down, line held", "long_pd", "held_peak_far_mv"),
+]
+
+
+def transient_rows(source):
+    return [(label, "mV", bench, name, 1.0, f"{source} ({bench})") for label, bench, name in TRANSIENTS]
+
+
+def noise_rows(source):
+    return [(label, unit, bench, name, 1.0, f"{source} ({bench})") for label, unit, bench, name in (
+        ("Far-end noise, 100 Hz to 10 MHz, macro", "uV rms", "noise", "noise_far_uv"),
+        ("Share of the reference's 1 kohm", "uV rms", "noise", "noise_far_rref_uv"),
+        ("Spot noise at the far end, 1 kHz", "nV/rtHz", "noise", "spot_far_1k_nv"),
+        ("Spot noise at the far end, 100 kHz", "nV/rtHz", "noise", "spot_far_100k_nv"),
+        ("Supply rejection at 10 kHz", "dB", "psrr", "psrr_10k_db"),
+        ("Supply rejection at 1 MHz", "dB", "psrr", "psrr_1m_db"))]
+
+
+def soft_start_rows(source):
+    return [(f"VREF at {level / 1000:.2f} V", "mV", "soft_start", f"error_{level}_mv", 1.0, f"{source} (soft_start)")
+            for level in (100, 150, 200, 400)]
+
+
+def ramp_rows(source):
+    return [(label, unit, "ramp", name, 1.0, f"{source} (ramp)") for label, unit, name in (
+        ("VDD at the detector's release", "V", "vdd_at_release"),
+        ("Peak of OUT above its settled value", "mV", "peak_out_mv"),
+        ("Peak of the far end above its settled value", "mV", "peak_far_mv"),
+        ("Release to far end within 1%", "us", "wake_from_release_us"),
+        ("RDY after the far end's entry into 1%", "us", "rdy_after_band_us"))]
+
+
+def mode_rows(spec, row, scale=1.0):
+    """A row's value at each corner, in corner order, from a values.csv."""
+    found = {where.split()[0]: value * scale for where, value in row_values(spec, row)}
+    if sorted(found) != sorted(CORNERS):
+        fail(f"the {row} row has not one value a corner")
+    return [found[corner] for corner in CORNERS]
+
+
+def electrical_lp(signoff):
+    spec = SIGNOFF / "spec" / "values.csv"
+    source = f"extracted core; {RUN_SIGNOFF}"
+    rows = []
+
+    def add(label, unit, limit, row, bench, mismatch_row=None, scale=1.0):
+        values = mode_rows(spec, row, scale)
+        over, run = "4 corners", f"{source} ({bench})"
+        drawn = [value * scale for _, value in row_values(MISMATCH, mismatch_row)] if mismatch_row else []
+        if drawn:
+            over, run = "4 corners, 10 samples a corner", f"{source} ({bench}), {RUN_MISMATCH}"
+        rows.append([label, number(min(values + drawn)), number(values[0]), number(max(values + drawn)), unit,
+                     limit, over, run])
+
+    add("Unity-gain bandwidth into the line", "MHz", "at least 6", "ugb_lp", "loop", "ugb_lp_mismatch", 1e-6)
+    add("Main-loop phase margin", "deg", "at least 55", "pm_lp", "loop", "pm_lp_mismatch")
+    add("1% settling, 0.4 V to 0.6 V, far end", "ns", "at most 400", "settle_lp", "settle", "settle_lp_mismatch")
+    add("Wake, PD release to far end within 1% of 0.6 V", "us", "at most 2", "wake_lp", "mode", "wake_lp_mismatch")
+    add("Far-end error from 0.6 V after wake", "mV", "at most 6", "function_lp", "mode")
+    add("Untrimmed offset, standard deviation, 30 samples a corner", "mV", "at most 3 (stretch)", "offset_lp",
+        "offset")
+    values = [signoff.figure("mode", corner, "idd_ma") for corner in CORNERS]
+    rows.append(["Supply current, awake and settled", number(min(values)), number(values[0]), number(max(values)),
+                 "mA", "at most 0.40 at tt", "4 corners", f"{source} (mode)"])
+    add("Power-down current at 125 C, LP high", "uA", "at most 1", "ipd_lp", "pd")
+    return list_table(["Characteristic", "Min", "Typ", "Max", "Unit", "Limit", "Over", "Source and run"], rows,
+                      [24, 7, 7, 7, 6, 10, 14, 25])
+
+
+def modes(signoff):
+    """Both modes side by side at each corner, with FOM_L = crossover x 20 pF / supply current."""
+    rows = []
+    figures = {}
+    for mode, suffix, idd_bench in (("cancellation", "", "whole"), ("low-power", LP, "mode")):
+        ugb = [signoff.figure("loop", corner + suffix, "ugb_hz") * 1e-6 for corner in CORNERS]
+        margin = [signoff.figure("loop", corner + suffix, "pm_deg") for corner in CORNERS]
+        idd = [signoff.figure(idd_bench, corner, "idd_ma") for corner in CORNERS]
+        figures[mode] = (ugb, margin, idd, [u * 20.0 / i for u, i in zip(ugb, idd)])
+    labels = [("Crossover", "MHz", "loop"), ("Phase margin", "deg", "loop"),
+              ("Supply current", "mA", "whole, mode"), ("FOM_L, crossover x 20 pF / current", "MHz pF/mA", "")]
+    for index, (label, unit, bench) in enumerate(labels):
+        for mode in figures:
+            run = f"extracted core; {RUN_SIGNOFF} ({bench})" if bench else "from the rows above"
+            rows.append([f"{label}, {mode} mode", unit] + [number(value) for value in figures[mode][index]] + [run])
+    return list_table(["Figure", "Unit"] + CORNERS + ["Run"], rows, [34, 8, 9, 9, 9, 9, 22])
+
+
+def line_range(lines, lines_nic):
+    """The worst of the four corners on each line capacitance, per mode."""
+    rows = []
+    for label, runs, bench, name, mode, scale in (
+            ("Crossover, cancellation mode", lines, "loop", "ugb_hz", "_lp_0.0", 1e-6),
+            ("Phase margin, cancellation mode", lines, "loop", "pm_deg", "_lp_0.0", 1.0),
+            ("Converter loop margin, cancellation mode", lines_nic, "nic_loop", "pm_deg", "", 1.0),
+            ("Crossover, low-power mode", lines, "loop", "ugb_hz", "_lp_1.0", 1e-6),
+            ("Phase margin, low-power mode", lines, "loop", "pm_deg", "_lp_1.0", 1.0)):
+        cells = []
+        for picofarads in LINE_PF:
+            values = [runs.figure(bench, f"{corner}_line_c_{picofarads}p{mode}", name) * scale
+                      for corner in CORNERS]
+            cells.append(number(min(values)))
+        rows.append([label] + cells)
+    return list_table(["Least over the four corners"] + [f"{picofarads} pF" for picofarads in LINE_PF], rows,
+                      [40] + [15] * len(LINE_PF))
+
+
+def mode_change(signoff):
+    rows = []
+    source = f"extracted core; {RUN_SIGNOFF} (mode)"
+    for label, unit, name, row in (
+            ("OUT, low-power to cancellation", "mV", "to_run_out_mv", "mode_to_run_out_mismatch"),
+            ("Far end, low-power to cancellation", "mV", "to_run_far_mv", "mode_to_run_far_mismatch"),
+            ("OUT, cancellation to low-power", "mV", "to_lp_out_mv", "mode_to_lp_out_mismatch"),
+            ("Far end, cancellation to low-power", "mV", "to_lp_far_mv", "mode_to_lp_far_mismatch"),
+            ("Lowest RDY through both changes, share of VDD", "", "rdy_low_frac", None),
+            ("LP falling to EN_NIC rising", "us", "to_run_us", None),
+            ("LP rising to EN_WARM falling", "us", "to_lp_us", None)):
+        values = [signoff.figure("mode", corner, name) for corner in CORNERS]
+        drawn = [value for _, value in row_values(MISMATCH, row)] if row else []
+        worst = number(max(drawn)) if drawn else ""
+        rows.append([label, unit] + [number(value) for value in values] + [worst, source])
+    return list_table(["Figure", "Unit"] + CORNERS + ["Worst of 40 samples", "Run"], rows,
+                      [30, 6, 8, 8, 8, 8, 10, 22])
 
 
 def electrical(signoff, mismatch_rows):
@@ -292,55 +440,36 @@ def main():
     reason = stale_mismatch()
     if reason:
         fail(f"{reason}; run make datasheet, which reruns it")
-    simulate_extra()
+    line_values = "line_c=" + ",".join(f"{picofarads}p" for picofarads in LINE_PF)
+    simulate_extra(EXTRA_BENCHES, EXTRA)
+    simulate_extra(EXTRA_LP_BENCHES, EXTRA_LP, "lp=1")
+    simulate_extra(["loop"], LINES, line_values, "lp=0,1")
+    simulate_extra(["nic_loop"], LINES_NIC, line_values)
     signoff = Runs(SIGNOFF / "spec")
     extra = Runs(EXTRA / "spec")
+    extra_lp = Runs(EXTRA_LP / "spec")
 
     def runs(bench):
         return extra if bench in EXTRA_BENCHES else signoff
 
     source = f"extracted core; {RUN_SIGNOFF}"
+    extra_source = f"extracted core; {RUN_EXTRA}"
     tables = {
         "electrical": electrical(signoff, MISMATCH),
+        "electrical_lp": electrical_lp(signoff),
+        "modes": modes(signoff),
+        "line_range": line_range(Runs(LINES / "spec"), Runs(LINES_NIC / "spec")),
+        "mode_change": mode_change(signoff),
         "falling": per_corner("Falling step", [
             ("1% settling, 0.6 V to 0.4 V, far end", "ns", "settle", "fall_settle_ns", 1.0, source + " (settle)"),
             ("Main-loop margin, converter clipped", "deg", "loop", "pm_clipped_deg", 1.0, source + " (loop)"),
         ], runs),
-        "transients": per_corner("Transient", [
-            ("Step on OUT at PD entry", "mV", "rewake", "pd_step_out_mv", 1.0, source + " (rewake)"),
-            ("Step at the far end at PD entry", "mV", "rewake", "pd_step_far_mv", 1.0, source + " (rewake)"),
-            ("Overshoot on OUT, wake from 0 V", "mV", "rewake", "fresh_over_out_mv", 1.0, source + " (rewake)"),
-            ("Overshoot at the far end, wake from 0 V", "mV", "rewake", "fresh_over_far_mv", 1.0,
-             source + " (rewake)"),
-            ("OUT, re-wake after a 300 ns pulse", "mV", "rewake", "long_peak_out_mv", 1.0, source + " (rewake)"),
-            ("Far end, re-wake after a 300 ns pulse", "mV", "rewake", "long_peak_far_mv", 1.0,
-             source + " (rewake)"),
-            ("OUT, re-wake after a 20 ns pulse", "mV", "rewake", "short_peak_out_mv", 1.0, source + " (rewake)"),
-            ("Far end, re-wake after a 20 ns pulse", "mV", "rewake", "short_peak_far_mv", 1.0,
-             source + " (rewake)"),
-            ("OUT, line held until EN_MAIN", "mV", "rewake", "held_peak_out_mv", 1.0, source + " (rewake)"),
-            ("Far end, line held until EN_MAIN", "mV", "rewake", "held_peak_far_mv", 1.0, source + " (rewake)"),
-            ("OUT, wake after a long power-down, line floating", "mV", "long_pd", "float_peak_out_mv", 1.0,
-             source + " (long_pd)"),
-            ("Far end, wake after a long power-down, line floating", "mV", "long_pd", "float_peak_far_mv", 1.0,
-             source + " (long_pd)"),
-            ("OUT, wake after a long power-down, line held", "mV", "long_pd", "held_peak_out_mv", 1.0,
-             source + " (long_pd)"),
-            ("Far end, wake after a long power-down, line held", "mV", "long_pd", "held_peak_far_mv", 1.0,
-             source + " (long_pd)"),
-        ], runs),
-        "noise": per_corner("Figure", [
-            ("Far-end noise, 100 Hz to 10 MHz, macro", "uV rms", "noise", "noise_far_uv", 1.0,
-             f"extracted core; {RUN_EXTRA} (noise)"),
-            ("Share of the reference's 1 kohm", "uV rms", "noise", "noise_far_rref_uv", 1.0,
-             f"extracted core; {RUN_EXTRA} (noise)"),
-            ("Spot noise at the far end, 1 kHz", "nV/rtHz", "noise", "spot_far_1k_nv", 1.0,
-             f"extracted core; {RUN_EXTRA} (noise)"),
-            ("Spot noise at the far end, 100 kHz", "nV/rtHz", "noise", "spot_far_100k_nv", 1.0,
-             f"extracted core; {RUN_EXTRA} (noise)"),
-            ("Supply rejection at 10 kHz", "dB", "psrr", "psrr_10k_db", 1.0, f"extracted core; {RUN_EXTRA} (psrr)"),
-            ("Supply rejection at 1 MHz", "dB", "psrr", "psrr_1m_db", 1.0, f"extracted core; {RUN_EXTRA} (psrr)"),
-        ], runs),
+        "transients": per_corner("Transient", transient_rows(source), runs),
+        "transients_lp": per_corner("Transient, low-power mode", transient_rows(extra_source),
+                                    lambda bench: extra_lp, suffix=LP),
+        "noise": per_corner("Figure", noise_rows(extra_source), runs),
+        "noise_lp": per_corner("Figure, low-power mode", noise_rows(extra_source), lambda bench: extra_lp,
+                               suffix=LP),
         "converter_off": per_corner("Figure", [
             ("Crossover, converter disabled", "MHz", "loop_nic_off", "ugb_hz", 1e-6,
              f"extracted core; {RUN_EXTRA} (loop_nic_off)"),
@@ -367,29 +496,29 @@ def main():
             ("Cancelled capacitance at 5 MHz", "pF", "nic_ac", "c_cancel_pf", 1.0, source + " (nic_ac)"),
             ("Lowest net load, 0.1 MHz to 100 MHz", "pF", "nic_ac", "c_net_pf", 1.0, source + " (nic_ac)"),
         ], runs, suffix="_vref_dc_0.4"),
+        "low_reference_lp": per_corner("Reference at 0.4 V, low-power mode", [
+            ("Unity-gain bandwidth into the line", "MHz", "loop", "ugb_hz", 1e-6, source + " (loop)"),
+            ("Main-loop phase margin", "deg", "loop", "pm_deg", 1.0, source + " (loop)"),
+        ], runs, suffix=LP + "_vref_dc_0.4"),
+        "falling_lp": per_corner("Falling step, low-power mode", [
+            ("1% settling, 0.6 V to 0.4 V, far end", "ns", "settle", "fall_settle_ns", 1.0, source + " (settle)"),
+        ], runs, suffix=LP),
         "dead_supply": per_corner("VDD at 0 V, line held at 0.6 V, 125 C", [
             ("Current from the reference and line holder", "uA", "pd", "backdrive_ua", 1.0, source + " (pd)"),
             ("Current into the dead supply", "uA", "pd", "backdrive_vdd_ua", 1.0, source + " (pd)"),
         ], runs, suffix="_temp_125"),
-        "soft_start": per_corner("Far end less VREF", [
-            ("VREF at 0.10 V", "mV", "soft_start", "error_100_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
-            ("VREF at 0.15 V", "mV", "soft_start", "error_150_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
-            ("VREF at 0.20 V", "mV", "soft_start", "error_200_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
-            ("VREF at 0.40 V", "mV", "soft_start", "error_400_mv", 1.0, f"extracted core; {RUN_EXTRA} (soft_start)"),
-        ], runs),
+        "soft_start": per_corner("Far end less VREF", soft_start_rows(extra_source), runs),
+        "soft_start_lp": per_corner("Far end less VREF, low-power mode", soft_start_rows(extra_source),
+                                    lambda bench: extra_lp, suffix=LP),
         "supply_good": per_corner("Supply-good detector", [
             ("Rising trip", "V", "supply_good", "trip_rise_v", 1.0, source + " (supply_good)"),
             ("Falling trip", "V", "supply_good", "trip_fall_v", 1.0, source + " (supply_good)"),
             ("Hysteresis", "mV", "supply_good", "hysteresis_mv", 1.0, source + " (supply_good)"),
             ("Current, awake", "uA", "supply_good", "idd_ua", 1.0, source + " (supply_good)"),
         ], runs),
-        "ramp": per_corner("10 us supply ramp, PD low", [
-            ("VDD at the detector's release", "V", "ramp", "vdd_at_release", 1.0, source + " (ramp)"),
-            ("Peak of OUT above its settled value", "mV", "ramp", "peak_out_mv", 1.0, source + " (ramp)"),
-            ("Peak of the far end above its settled value", "mV", "ramp", "peak_far_mv", 1.0, source + " (ramp)"),
-            ("Release to far end within 1%", "us", "ramp", "wake_from_release_us", 1.0, source + " (ramp)"),
-            ("RDY after the far end's entry into 1%", "us", "ramp", "rdy_after_band_us", 1.0, source + " (ramp)"),
-        ], runs),
+        "ramp": per_corner("10 us supply ramp, PD low", ramp_rows(source), runs),
+        "ramp_lp": per_corner("10 us supply ramp, PD low, LP high", ramp_rows(extra_source),
+                              lambda bench: extra_lp, suffix=LP),
         "sequencer": sequencer(signoff),
         "layout": layout(),
     }

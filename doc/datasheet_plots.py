@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "datasheet"
 DOC = ROOT / "doc"
 
-TYPICAL_BENCHES = ["loop", "loop_nic_off", "nic_ac", "settle", "whole"]
+TYPICAL_BENCHES = ["loop", "loop_nic_off", "nic_ac", "settle", "whole", "mode"]
+LOW_POWER = "tt_lp_1.0"   # run folder of a bench at tt with LP high
 TEMPERATURES = [-40, -10, 27, 55, 85, 105, 125]
 
 UNITS = {"_v_per_us": "V/us", "_hz": "Hz", "_deg": "deg", "_pf": "pF", "_ns": "ns", "_us": "us",
@@ -56,9 +57,9 @@ def temperature_config(config):
     return joined
 
 
-def simulate(config, benches, corners, folder):
+def simulate(config, benches, corners, folder, at=None):
     command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "1", "--out", str(folder)]
+               "--samples", "0", "-j", "1", "--out", str(folder)] + (["--at", at] if at else [])
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{folder.name}.log").write_text(done.stdout + done.stderr)
@@ -116,9 +117,9 @@ def finish(figure, name, caption):
     print(f"wrote {path.relative_to(ROOT)} ({path.stat().st_size // 1024} kB)")
 
 
-def plot_loop(on, off, used):
+def plot_loop(on, dark, off, used):
     figure, (gain, phase) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for run, name in ((on, "converter on"), (off, "converter off")):
+    for run, name in ((on, "cancellation mode"), (dark, "low-power mode"), (off, "converter warming, wake")):
         curve = run.waveform("loop_gain.txt")
         ugb = run.figure("ugb_hz", used)
         margin = run.figure("pm_deg", used)
@@ -134,7 +135,7 @@ def plot_loop(on, off, used):
     gain.legend(fontsize=8)
     for axes in (gain, phase):
         axes.grid(True, which="both", linewidth=0.3)
-    finish(figure, "datasheet_loop_gain.png", f"benches {on.bench} and {off.bench}, {on.corner}")
+    finish(figure, "datasheet_loop_gain.png", f"benches {on.bench} (LP low and high) and {off.bench}, tt")
 
 
 def plot_cancel(run, used):
@@ -199,11 +200,37 @@ def plot_wake(run, used):
     finish(figure, "datasheet_wake.png", run.label)
 
 
-def plot_power_down(runs, used):
-    temps = [temp for temp, _ in runs]
-    currents = [run.figure("ipd_ua", used) for _, run in runs]
+def plot_mode(run, used):
+    curve = run.waveform("mode.txt")
+    changes = [(run.figure(name, used), label) for name, label in
+               (("to_run_out_mv", "to cancellation"), ("to_lp_out_mv", "to low-power"))]
+    time_us = curve["time"] * 1e6
+    window = time_us >= 2.0
+    figure, (logic, line) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[2, 3])
+    signals = [("v(lp)", "LP"), ("v(xdut.en_warm)", "EN_WARM"), ("v(xdut.en_nic)", "EN_NIC"), ("v(rdy)", "RDY")]
+    for row, (vector, name) in enumerate(signals):
+        offset = 2.2 * (len(signals) - 1 - row)
+        logic.plot(time_us[window], curve[vector][window] / 1.8 + offset, linewidth=1)
+        logic.text(1.95, offset + 0.3, name, fontsize=7, ha="right")
+    logic.set_yticks([])
+    logic.set_title("Mode changes while awake: OUT moves " +
+                    ", ".join(f"{value:.2f} mV {label}" for value, label in changes), fontsize=9)
+    line.plot(time_us[window], (curve["v(out)"][window] - 0.6) * 1e3, label="OUT")
+    line.plot(time_us[window], (curve["v(far)"][window] - 0.6) * 1e3, label="far end")
+    line.set_xlabel("time (us)")
+    line.set_ylabel("less 0.6 V (mV)")
+    line.grid(True, linewidth=0.3)
+    line.legend(fontsize=8, loc="lower right")
+    finish(figure, "datasheet_mode.png", run.label)
+
+
+def plot_power_down(series, used):
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.semilogy(temps, currents, "o-")
+    for name, runs in series:
+        temps = [temp for temp, _ in runs]
+        currents = [run.figure("ipd_ua", used) for _, run in runs]
+        axes.semilogy(temps, currents, "o-", label=name)
+    axes.legend(fontsize=8)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("power-down current (uA)")
     axes.set_title("Power-down current, typical process, 1.8 V")
@@ -246,17 +273,21 @@ def main():
 
     typical = OUT / "tt"
     simulate(config, TYPICAL_BENCHES, ["tt"], typical)
+    typical_lp = OUT / "tt_low_power"
+    simulate(config, ["loop"], ["tt"], typical_lp, at="lp=1")
     temperature = OUT / "temperature"
     corners = [temperature_corner(temp) for temp in TEMPERATURES]
-    simulate(temperature_config(config), ["pd"], corners, temperature)
+    simulate(temperature_config(config), ["pd"], corners, temperature, at="lp=0,1")
 
     used = []
     runs = {bench: Run(typical, bench, "tt") for bench in TYPICAL_BENCHES}
-    plot_loop(runs["loop"], runs["loop_nic_off"], used)
+    plot_loop(runs["loop"], Run(typical_lp, "loop", LOW_POWER), runs["loop_nic_off"], used)
     plot_cancel(runs["nic_ac"], used)
     plot_step(runs["settle"], used)
     plot_wake(runs["whole"], used)
-    plot_power_down([(temp, Run(temperature, "pd", temperature_corner(temp))) for temp in TEMPERATURES], used)
+    plot_mode(runs["mode"], used)
+    plot_power_down([(f"LP {mode[0]}", [(temp, Run(temperature, "pd", f"{temperature_corner(temp)}_lp_{mode}"))
+                                        for temp in TEMPERATURES]) for mode in ("0.0", "1.0")], used)
     write_figures(used)
 
 

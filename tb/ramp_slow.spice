@@ -18,9 +18,9 @@ vpd  pd_source 0 0
 rpd  pd_source pd 50
 
 * macro into the line, which starts at 0 V
-* mode pin, 1 for the low-power mode
+* mode pin, 1 for the low-power mode, following the ramping supply
 .param lp = 0
-vlp lp_source 0 {lp*vdd}
+blp lp_source 0 v = {lp}*v(vdd)
 rlp lp_source lp 1k
 
 xdut vdd 0 vref out pd clk rdy lp line_driver
