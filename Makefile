@@ -72,7 +72,7 @@ sim: deps all
 # Crossings of the specification's ranges that CI does not run. The corner
 # list is joined with the benches and cells of the sign-off configuration.
 CROSSINGS  := ff_cold,ff_hot_low,ss_low_cold,ss_low_hot
-CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole pd rewake long_pd supply_good ramp
+CROSS_RUNS := loop nic_loop nic_ac settle bias_start offset whole pd rewake long_pd supply_good ramp mode
 CROSS_OUT  := $(BUILD)/signoff/crossings
 
 # Rows tied to named corners of their own are left out of the crossings.
@@ -90,7 +90,7 @@ crossings: deps all
 # which CI does not run. The locked corners are joined with the project's
 # own rows and the benches and cells of the sign-off configuration.
 LIMITS        := signoff/line_driver.limits.toml
-MISMATCH_RUNS := settle nic_loop loop
+MISMATCH_RUNS := settle nic_loop loop mode
 MISMATCH_OUT  := $(BUILD)/signoff/mismatch
 
 mismatch: deps all

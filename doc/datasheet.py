@@ -61,9 +61,11 @@ def stale_mismatch():
     """Why the mismatch run is older than what it simulated."""
     if not MISMATCH.is_file():
         return f"there is no {MISMATCH.relative_to(ROOT)}"
-    sources = [ROOT / "tb" / f"{bench}.spice" for bench in ("settle", "loop", "nic_loop", "line")]
+    sources = [ROOT / "tb" / f"{bench}.spice" for bench in ("settle", "loop", "nic_loop", "line", "mode")]
     sources += list((ROOT / "tb" / "measure").glob("*.ctl")) + list((ROOT / "spice").glob("*.spice"))
-    sources += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("bias_core", "main_amp")]
+    sources += [ROOT / "build" / "netlist" / f"{cell}.spice"
+                for cell in ("bias_core", "main_amp", "seq_power", "supply_good")]
+    sources += [ROOT / "build" / "seq" / "seq.spice"]
     sources += [ROOT / "build" / "layout" / "nic_core.gds", ROOT / "tb" / "mismatch.rows.toml", CONFIG]
     for source in sources:
         if not source.is_file():
