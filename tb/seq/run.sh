@@ -17,7 +17,7 @@ out=$(mkdir -p "$1" && cd "$1" && pwd)
 rtl=$root/rtl/seq.sv
 model=$root/model/line_driver_model.sv
 benches=$root/tb/seq
-seeds="1 2 3 4 5 6 7 8"
+seeds=$(seq 1 16)
 total=0
 
 tool_error() {
