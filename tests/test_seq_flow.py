@@ -44,14 +44,19 @@ X0 X A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 """
 
 
-def chain_netlist():
-    """clk -> en_bias, rst_n -> en_main -> en_nic -> rdy through four buffers."""
-    ports = {"clk": 2, "rst_n": 3, "en_bias": 4, "en_main": 5, "en_nic": 6, "rdy": 7}
-    module = {"ports": {name: {"direction": "input" if bit < 4 else "output", "bits": [bit]}
-                        for name, bit in ports.items()},
-              "netnames": {name: {"bits": [bit]} for name, bit in ports.items()},
+PORTS = {"clk": 2, "rst_n": 3, "lp": 4, "en_bias": 5, "en_main": 6, "en_warm": 7, "en_nic": 8, "rdy": 9,
+         "idle": 10}
+CHAIN = [(2, 5), (3, 6), (4, 7), (6, 8), (8, 9), (7, 10)]
+
+
+def chain_netlist(chain=CHAIN):
+    """clk -> en_bias, rst_n -> en_main -> en_nic -> rdy, lp -> en_warm -> idle
+    through six buffers."""
+    module = {"ports": {name: {"direction": "input" if bit < 5 else "output", "bits": [bit]}
+                        for name, bit in PORTS.items()},
+              "netnames": {name: {"bits": [bit]} for name, bit in PORTS.items()},
               "cells": {}}
-    for index, (source, sink) in enumerate([(2, 4), (3, 5), (5, 6), (6, 7)]):
+    for index, (source, sink) in enumerate(chain):
         module["cells"][f"buffer{index}"] = {"type": "sky130_fd_sc_hd__buf_1",
                                              "port_directions": {"A": "input", "X": "output"},
                                              "connections": {"A": [source], "X": [sink]}}
@@ -64,9 +69,9 @@ def placement(buffers, taps):
     return f"COMPONENTS {len(rows)} ;\n" + "\n".join(rows) + "\nEND COMPONENTS\n"
 
 
-def write_spice(tmp_path, buffers, taps):
+def write_spice(tmp_path, buffers, taps, chain=CHAIN):
     import json
-    (tmp_path / "seq.json").write_text(json.dumps(chain_netlist()))
+    (tmp_path / "seq.json").write_text(json.dumps(chain_netlist(chain)))
     (tmp_path / "seq.def").write_text(placement(buffers, taps))
     (tmp_path / "kit.spice").write_text(KIT)
     target = tmp_path / "seq.spice"
@@ -77,17 +82,26 @@ def write_spice(tmp_path, buffers, taps):
 
 
 def test_spice_writer_wires_each_cell_to_its_nets(tmp_path):
-    done, target = write_spice(tmp_path, buffers=4, taps=2)
+    done, target = write_spice(tmp_path, buffers=6, taps=2)
     assert done.returncode == 0, done.stderr
     lines = [line for line in target.read_text().splitlines() if line.startswith(("X", ".subckt"))]
-    assert lines[0] == ".subckt seq VPWR VGND clk rst_n en_bias en_main en_nic rdy"
+    assert lines[0] == ".subckt seq VPWR VGND clk rst_n lp en_bias en_main en_warm en_nic rdy idle"
     assert "Xbuf_1_1 clk VGND VGND VPWR VPWR en_bias sky130_fd_sc_hd__buf_1" in lines
-    assert "Xbuf_1_3 en_main VGND VGND VPWR VPWR en_nic sky130_fd_sc_hd__buf_1" in lines
-    assert len(lines) == 5
+    assert "Xbuf_1_3 lp VGND VGND VPWR VPWR en_warm sky130_fd_sc_hd__buf_1" in lines
+    assert "Xbuf_1_4 en_main VGND VGND VPWR VPWR en_nic sky130_fd_sc_hd__buf_1" in lines
+    assert "Xbuf_1_6 en_warm VGND VGND VPWR VPWR idle sky130_fd_sc_hd__buf_1" in lines
+    assert len(lines) == 7
 
 
 def test_spice_writer_refuses_a_placed_cell_missing_from_the_netlist(tmp_path):
-    done, target = write_spice(tmp_path, buffers=5, taps=0)
+    done, target = write_spice(tmp_path, buffers=7, taps=0)
     assert done.returncode != 0
-    assert "5 sky130_fd_sc_hd__buf_1 placed, 4 in the netlist" in done.stderr
+    assert "7 sky130_fd_sc_hd__buf_1 placed, 6 in the netlist" in done.stderr
+    assert not target.exists()
+
+
+def test_spice_writer_refuses_a_port_that_reaches_no_cell(tmp_path):
+    done, target = write_spice(tmp_path, buffers=5, taps=0, chain=CHAIN[:-1])
+    assert done.returncode != 0
+    assert "port idle reaches no cell" in done.stderr
     assert not target.exists()

@@ -21,8 +21,8 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk rst_n}]
-set_load 0.01 [get_ports {en_bias en_main en_nic rdy}]
+set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [get_ports {clk rst_n lp}]
+set_load 0.01 [get_ports {en_bias en_main en_warm en_nic rdy idle}]
 
 # rst_n is released asynchronously and only reaches the two synchroniser
 # flops, whose first stage may go metastable. The release keeps a bound on
@@ -31,9 +31,16 @@ set_input_delay 0.0 -clock clk [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
-# The enables feed static always-on clamps, so they are budgeted at a tenth
-# of the period.
-set_output_delay -max [expr {0.1 * $period}] -clock clk [get_ports {en_bias en_main en_nic rdy}]
-set_output_delay -min 0.0 -clock clk [get_ports {en_bias en_main en_nic rdy}]
+# lp is asynchronous and reaches only the first flop of its synchroniser,
+# so its wire is bounded in the same way.
+set_input_delay 0.0 -clock clk [get_ports lp]
+set_max_delay 5.0 -ignore_clock_latency -from [get_ports lp]
+set_false_path -hold -from [get_ports lp]
+
+# The enables feed static always-on clamps and idle the clock gate's latch,
+# which is transparent while the clock is low, so all are budgeted at a
+# tenth of the period.
+set_output_delay -max [expr {0.1 * $period}] -clock clk [get_ports {en_bias en_main en_warm en_nic rdy idle}]
+set_output_delay -min 0.0 -clock clk [get_ports {en_bias en_main en_warm en_nic rdy idle}]
 
 set_max_transition 1.5 [current_design]

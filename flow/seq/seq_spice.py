@@ -9,7 +9,7 @@ from collections import Counter
 from pathlib import Path
 
 SUBCKT = "seq"
-PORTS = ["VPWR", "VGND", "clk", "rst_n", "en_bias", "en_main", "en_nic", "rdy"]
+PORTS = ["VPWR", "VGND", "clk", "rst_n", "lp", "en_bias", "en_main", "en_warm", "en_nic", "rdy", "idle"]
 POWER = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
 
