@@ -414,3 +414,55 @@ design with ``signoff sim`` and not kept.
        was not among the cells that the bench lists, so that deck stopped
        on an unknown subcircuit.
      - supply_good is listed in the model bench's cells.
+
+1.9 Sequencer modes
+-------------------
+
+The failures below were met in the sequencer's own benches (tb/seq/run.sh,
+Icarus and Verilator), in a reading of the clock gate against the RTL, and in
+a transistor-level run of the whole macro with the routed sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With idle computed from the synchronised LP alone, the edge that left
+       RUN for DARK also cleared idle, so that edge was let through by LP
+       alone. An LP pulse ending in the gate latch's setup window could cut
+       it to a runt and split the state code.
+     - idle and the state flops changed on the same edge.
+     - While idle is set, every state and counter flop holds, and a run
+       state is left one edge after idle has cleared. An edge that LP alone
+       enables can then move only the LP synchroniser and idle. seq_tb
+       checks this on every sequencer edge.
+   * - The planted fault seq_short_state shortened BIAS alone, not every
+       counted state as its description says.
+     - The step counter was cleared only by wrapping from 3 to 0, so with
+       the last cycle at 2 the next state started at 3 and lasted four
+       cycles.
+     - The counter is cleared on every change of state.
+   * - Icarus refused the testbench functions.
+     - Icarus does not support inside expressions.
+     - The legal codes are listed in a case statement.
+   * - seq_random_tb stalled on some random starts.
+     - A start with idle set and LP at the mode of en_warm holds the clock
+       gate closed, so the sequencer sees no edge until LP changes or PD
+       is asserted. In the macro the rail-up reset clears idle before the
+       first edge.
+     - The bench reports such a start and changes LP to open the gate.
+   * - seq_random_tb reported unused codes that did not decode to OFF.
+     - Starts with the reset synchroniser not at 11 are cleared by the
+       synchronised reset instead.
+     - The unused-code check is made only on starts with the synchroniser
+       released.
+   * - The sequencer's rail drooped 0.21 V at the clock edge that enters
+       NIC, against 0.17 V before the modes (tt, whole bench, converter
+       core extracted, run by hand from the signoff deck and not kept).
+     - The routed sequencer grew from 31 cells with 8 flops to 87 cells
+       with 13 flops, all fed through the 8 um header.
+     - The header is 12 um, which gives 0.17 V. A 0.34 pF rail capacitor
+       instead gave 0.20 V.
+
