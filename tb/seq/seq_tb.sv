@@ -69,7 +69,7 @@ module seq_tb;
   // Order of the enables
   // ---------------------------------------------------------------------------
   // Every settled change of the outputs is checked. With PD high it must clear
-  // every output. With PD low it must fall on a sequencer clock edge, reach a
+  // every output. With PD low it must come with a sequencer clock edge, reach a
   // legal code by an edge of the state graph, raise en_nic no sooner than four
   // periods after en_warm, and drop en_warm no sooner than one period after
   // en_nic.
