@@ -6,14 +6,18 @@
 
 module model_tb;
 
-  parameter real UGB_HZ        = 9.0e6;
-  parameter real PM_DEG        = 65.0;
-  parameter real SLEW_V_PER_US = 20.0;
-  parameter real BIAS_NS       = 150.0;
-  parameter real GOOD_NS       = 0.0;
-  parameter real LINE_R_OHM    = 300.0;
-  parameter real LINE_C_F      = 20.0e-12;
-  parameter real EDGE_NS       = 5.0;     // reference edge, as in the settle bench
+  parameter real UGB_HZ             = 9.0e6;
+  parameter real PM_DEG             = 65.0;
+  parameter real SLEW_V_PER_US      = 20.0;
+  parameter real UGB_DARK_HZ        = 8.5e6;
+  parameter real PM_DARK_DEG        = 60.0;
+  parameter real SLEW_DARK_V_PER_US = 20.0;
+  parameter real BIAS_NS            = 150.0;
+  parameter real GOOD_NS            = 0.0;
+  parameter real LINE_R_OHM         = 300.0;
+  parameter real LINE_C_F           = 20.0e-12;
+  parameter real EDGE_NS            = 5.0;     // reference edge, as in the settle bench
+  parameter bit  LP                 = 1'b0;    // mode pin, held through both runs
 
   logic pd;
   logic clk = 1'b0;
@@ -23,15 +27,19 @@ module model_tb;
   logic rdy;
 
   line_driver_model #(
-      .UGB_HZ       (UGB_HZ),
-      .PM_DEG       (PM_DEG),
-      .SLEW_V_PER_US(SLEW_V_PER_US),
-      .BIAS_NS      (BIAS_NS),
-      .GOOD_NS      (GOOD_NS),
-      .LINE_R_OHM   (LINE_R_OHM),
-      .LINE_C_F     (LINE_C_F)
+      .UGB_HZ            (UGB_HZ),
+      .PM_DEG            (PM_DEG),
+      .SLEW_V_PER_US     (SLEW_V_PER_US),
+      .UGB_DARK_HZ       (UGB_DARK_HZ),
+      .PM_DARK_DEG       (PM_DARK_DEG),
+      .SLEW_DARK_V_PER_US(SLEW_DARK_V_PER_US),
+      .BIAS_NS           (BIAS_NS),
+      .GOOD_NS           (GOOD_NS),
+      .LINE_R_OHM        (LINE_R_OHM),
+      .LINE_C_F          (LINE_C_F)
   ) model (
       .pd  (pd),
+      .lp  (LP),
       .clk (clk),
       .vref(vref),
       .out (out),

@@ -12,6 +12,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "line_driver_model.sv", ROOT / "rtl" / "seq.sv"]
+sys.path.insert(0, str(ROOT / "model"))
+import run_model as fit  # noqa: E402
 
 
 def run_model(tmp_path, **parameters):
@@ -62,6 +64,29 @@ def test_model_wake_follows_sequencer(tmp_path):
     # in BIAS put en_main 500 ns to 600 ns after it, and the bias delay adds on.
     quick = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0, BIAS_NS=100.0)["model_wake_us"]
     assert 0.5 < quick < 0.75
+
+
+# ---------------------------------------------------------------------------
+# modes
+# ---------------------------------------------------------------------------
+@pytest.mark.parametrize("lp, ugb_hz", [(0, 9e6), (1, 4.5e6)])
+def test_each_mode_settles_with_its_own_loop(tmp_path, lp, ugb_hz):
+    # The dark loop crosses over at half the cancelling loop's frequency, so a
+    # swapped mode settles 2x too early or too late.
+    figures = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0, UGB_DARK_HZ=4.5e6,
+                        PM_DARK_DEG=65.0, SLEW_DARK_V_PER_US=1000.0, EDGE_NS=0.0, LINE_C_F=1e-18, LP=lp)
+    assert figures["model_settle_ns"] == pytest.approx(second_order_settle_ns(ugb_hz, 65.0), rel=0.02, abs=0.5)
+
+
+@pytest.mark.parametrize("lp, low, high", [(0, 0.9, 1.15), (1, 1.2, 1.32)])
+def test_wake_is_dark_until_en_nic(tmp_path, lp, low, high):
+    # The dark loop slews at 1 V/us and the cancelling one at 1000 V/us, and
+    # the bias delay is 100 ns. EN_MAIN comes 0.5 us to 0.6 us after PD
+    # release. In the low-power mode the whole 0.6 V is slewed dark, 0.6 us;
+    # in the cancellation mode EN_NIC ends the slow slew 0.4 us after EN_MAIN.
+    figures = run_model(tmp_path, UGB_HZ=9e6, PM_DEG=65.0, SLEW_V_PER_US=1000.0, UGB_DARK_HZ=9e6,
+                        PM_DARK_DEG=65.0, SLEW_DARK_V_PER_US=1.0, BIAS_NS=100.0, LP=lp)
+    assert low < figures["model_wake_us"] < high
 
 
 def test_model_wake_waits_for_supply_good(tmp_path):
@@ -122,7 +147,8 @@ def test_margin_above_ninety_is_taken_as_89(tmp_path):
 
 
 @pytest.mark.parametrize("parameter, value", [("UGB_HZ", -9e6), ("PM_DEG", 0.0), ("SLEW_V_PER_US", 0.0),
-                                              ("GOOD_NS", -1.0)])
+                                              ("UGB_DARK_HZ", 0.0), ("PM_DARK_DEG", 180.0),
+                                              ("SLEW_DARK_V_PER_US", -5.0), ("GOOD_NS", -1.0)])
 def test_model_refuses_a_parameter_out_of_range(tmp_path, parameter, value):
     build = tmp_path / "model.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(build), f"-Pmodel_tb.{parameter}={value}", *map(str, SOURCES)],
@@ -131,3 +157,43 @@ def test_model_refuses_a_parameter_out_of_range(tmp_path, parameter, value):
     assert done.returncode != 0
     assert "parameter out of range" in done.stdout + done.stderr
     assert "model_settle_ns" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
+# fit script
+# ---------------------------------------------------------------------------
+def test_deck_sets_the_mode_once(tmp_path):
+    source = tmp_path / "bench.spice"
+    source.write_text("* bench\n.include line.spice\n.param lp = 0\nven en 0 {vdd*(1-lp)}\n.end\n")
+    text = fit.deck(source, "header.spice", "cells.spice", lp=1)
+    assert ".param lp = 1" in text
+    assert ".param lp = 0" not in text
+    assert f".include {(tmp_path / 'line.spice').resolve()}" in text
+    assert ".param lp = 0" in fit.deck(source, "header.spice", "cells.spice")
+
+
+@pytest.mark.parametrize("body", ["ven en 0 {vdd}\n", ".param lp = 0\n.param lp = 1\n"])
+def test_deck_refuses_a_bench_without_one_mode(tmp_path, body):
+    source = tmp_path / "bench.spice"
+    source.write_text("* bench\n" + body + ".end\n")
+    with pytest.raises(SystemExit):
+        fit.deck(source, "header.spice", "cells.spice", lp=1)
+
+
+def wake_file(path, en_nic, rdy=1.8, names="time v(pd) v(xdut.en_nic) v(rdy)"):
+    rows = [f"{t:e} {1.8 if t < 2e-7 else 0.0:e} {en_nic if t > 1e-6 else 0.0:e} {rdy if t > 1.5e-6 else 0.0:e}"
+            for t in (0.0, 1e-7, 5e-7, 1.2e-6, 2e-6, 3e-6)]
+    path.write_text(f" {names}\n" + "\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("en_nic, dark", [(0.02, True), (1.8, False), (0.95, False), (0.85, True)])
+def test_converter_dark_reads_en_nic_against_half_the_supply(tmp_path, en_nic, dark):
+    assert fit.converter_dark(wake_file(tmp_path / "wake.txt", en_nic)) is dark
+
+
+@pytest.mark.parametrize("rdy, names", [(0.3, "time v(pd) v(xdut.en_nic) v(rdy)"),
+                                        (1.8, "time v(pd) v(xdut.en_main) v(rdy)")])
+def test_converter_dark_refuses_a_wake_it_cannot_read(tmp_path, rdy, names):
+    with pytest.raises(SystemExit):
+        fit.converter_dark(wake_file(tmp_path / "wake.txt", 0.0, rdy=rdy, names=names))
