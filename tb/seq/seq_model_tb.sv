@@ -12,25 +12,34 @@ module seq_model_tb;
   localparam realtime WAKE_MAX   = 2000.0;   // PD release to far end settled
   localparam realtime CLEAR_MAX  = 5.0;      // PD to every output low
   localparam realtime READY_MAX  = 5000.0;   // PD release to RDY, running clock
+  localparam realtime CHANGE_MAX = 2000.0;   // LP edge to the other run state
   localparam realtime OBSERVE    = 3000.0;   // far end watched from PD release
   localparam realtime HOLD       = 500.0;    // RDY watched at least this long
   localparam realtime SAMPLE     = 0.1;      // far-end sampling step
-  localparam realtime TIME_LIMIT = 200000.0;
+  localparam realtime TIME_LIMIT = 300000.0;
+  localparam int      WARM_EDGES = 4;        // EN_WARM ahead of EN_NIC, clock periods
+  localparam int      IDLE_EDGES = 5;        // gated edges allowed with RDY high after a change
 
-  localparam logic [3:0] OFF  = 4'b0000;
-  localparam logic [3:0] BIAS = 4'b0001;
-  localparam logic [3:0] MAIN = 4'b0011;
-  localparam logic [3:0] NIC  = 4'b0111;
-  localparam logic [3:0] RUN  = 4'b1111;
+  // outputs {rdy, en_nic, en_warm, en_main, en_bias}; DARK and WARM share a code
+  localparam logic [4:0] OFF     = 5'b00000;
+  localparam logic [4:0] BIAS    = 5'b00001;
+  localparam logic [4:0] MAIN    = 5'b00111;
+  localparam logic [4:0] MAIN_LP = 5'b00011;
+  localparam logic [4:0] NIC     = 5'b01111;
+  localparam logic [4:0] RUN     = 5'b11111;
+  localparam logic [4:0] DARK    = 5'b10111;
+  localparam logic [4:0] RUN_LP  = 5'b10011;
+  localparam logic [4:0] WARM    = 5'b10111;
 
   logic clk = 1'b0;
   logic clock_on = 1'b1;
   logic pd = 1'bx;
+  logic lp = 1'b0;
   real  vref = TARGET;
   real  out;
   real  far;
   logic rdy;
-  logic [3:0] outputs;
+  logic [4:0] outputs;
 
   int failures = 0;
   int checks = 0;
@@ -38,6 +47,7 @@ module seq_model_tb;
 
   line_driver_model model (
       .pd  (pd),
+      .lp  (lp),
       .clk (clk),
       .vref(vref),
       .out (out),
@@ -45,7 +55,7 @@ module seq_model_tb;
       .rdy (rdy)
   );
 
-  assign outputs = {rdy, model.en_nic, model.en_main, model.en_bias};
+  assign outputs = {rdy, model.en_nic, model.en_warm, model.en_main, model.en_bias};
 
   always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
@@ -61,15 +71,32 @@ module seq_model_tb;
   // ---------------------------------------------------------------------------
   // Enable order
   // ---------------------------------------------------------------------------
-  // Every settled change of the outputs is checked. With PD low it must set the
-  // next bit of the thermometer {rdy, en_nic, en_main, en_bias}, at least one
-  // clock period after the bit before, and never while the clock is stopped.
-  // With PD high it must clear every bit at once. The zero delay reads the
-  // outputs after every bit that changes in this time step has changed, so a
-  // bit-by-bit update of the concatenation is not taken for a step.
-  logic [3:0] previous = OFF;
+  // Every settled change of the outputs is checked. With PD low it must be a
+  // step of the state table, at least one clock period after the step before,
+  // and never while the clock is stopped. With PD high it must clear every bit
+  // at once. The zero delay reads the outputs after every bit that changes in
+  // this time step has changed, so a bit-by-bit update of the concatenation is
+  // not taken for a step.
+  logic [4:0] previous = OFF;
+  logic [4:0] prior = OFF;
+  int         edges_since_change = 0;
   logic       monitoring = 1'b0;
   realtime    last_rise = 0.0;
+  realtime    warm_since = 0.0;
+
+  function automatic logic legal_step(input logic [4:0] prior, input logic [4:0] from, input logic [4:0] to);
+    if (from === DARK) return (prior === RUN) ? to === RUN_LP : (prior === RUN_LP && to === RUN);
+    case (from)
+      OFF:     return to === BIAS;
+      BIAS:    return to === MAIN || to === MAIN_LP;
+      MAIN:    return to === NIC;
+      MAIN_LP: return to === RUN_LP;
+      NIC:     return to === RUN;
+      RUN:     return to === DARK;
+      RUN_LP:  return to === WARM;
+      default: return 1'b0;
+    endcase
+  endfunction
 
   always @(outputs) begin
     #0;
@@ -79,15 +106,43 @@ module seq_model_tb;
         if (outputs !== OFF) fail($sformatf("PD changed outputs %b to %b", previous, outputs));
       end else if (!clock_on) begin
         fail($sformatf("outputs %b to %b with the clock stopped", previous, outputs));
-      end else if (previous === RUN || outputs !== {previous[2:0], 1'b1}) begin
+      end else if (!legal_step(prior, previous, outputs)) begin
         fail($sformatf("outputs %b to %b out of order", previous, outputs));
       end else if (previous !== OFF && $realtime - last_rise < PERIOD - 1.0) begin
-        fail($sformatf("outputs %b to %b %0.1f ns after the previous enable",
+        fail($sformatf("outputs %b to %b %0.1f ns after the previous step",
                        previous, outputs, $realtime - last_rise));
       end
+
+      // EN_WARM leads EN_NIC on every path
+      if (outputs[2] && !previous[2]) warm_since = $realtime;
+      if (outputs[3] && !previous[3]) begin
+        checks++;
+        if (!previous[2] || $realtime - warm_since < WARM_EDGES * PERIOD - 1.0)
+          fail($sformatf("EN_NIC rose %0.1f ns after EN_WARM", $realtime - warm_since));
+      end
+
       if (!pd) last_rise = $realtime;
     end
+    if (outputs !== previous) begin
+      prior = previous;
+      edges_since_change = 0;
+    end
     previous = outputs;
+  end
+
+  // ---------------------------------------------------------------------------
+  // Loop mode of the model
+  // ---------------------------------------------------------------------------
+  // The model's loop cancels from EN_NIC's rise until EN_WARM's fall: in NIC,
+  // RUN and DARK, and in no other state. It is read 1 ns after each step,
+  // once the model has taken a step of its own.
+  always @(outputs) begin
+    #1;
+    if (monitoring && pd === 1'b0) begin
+      checks++;
+      if (model.cancelling !== (outputs === NIC || outputs === RUN || (outputs === DARK && prior === RUN)))
+        fail($sformatf("model loop cancelling %b in outputs %b after %b", model.cancelling, outputs, prior));
+    end
   end
 
   // ---------------------------------------------------------------------------
@@ -98,6 +153,8 @@ module seq_model_tb;
   // outside the band marks the settling time of the current wake.
   logic    band_checks = 1'b1;
   logic    band_reported = 1'b0;
+  logic    tracking = 1'b0;
+  real     excursion = 0.0;
   realtime released_at = 0.0;
   realtime last_out_of_band = 0.0;
 
@@ -112,11 +169,21 @@ module seq_model_tb;
         end
       end
       if (rdy !== 1'b1) band_reported = 1'b0;
+      if (tracking && far - TARGET > excursion) excursion = far - TARGET;
+      if (tracking && TARGET - far > excursion) excursion = TARGET - far;
       #(SAMPLE);
     end
   end
 
+  realtime ready_rose = 0.0;
+
+  always @(negedge rdy) begin
+    #0;
+    if (monitoring && pd === 1'b0 && rdy !== 1'b1) fail("RDY fell with PD low");
+  end
+
   always @(posedge rdy) begin
+    ready_rose = $realtime;
     checks++;
     if (!in_band(far)) begin
       band_reported = 1'b1;
@@ -127,16 +194,21 @@ module seq_model_tb;
   // ---------------------------------------------------------------------------
   // Gated clock
   // ---------------------------------------------------------------------------
+  // With RDY high the sequencer's clock may run only for a mode change: a few
+  // edges after an LP edge or a step of the outputs, then it must stop.
   int   gated_edges = 0;
   logic gate_reported = 1'b0;
 
-  always @(posedge model.sequencer.clk) begin
+  always @(posedge lp or negedge lp) edges_since_change = 0;
+
+  always @(posedge model.seq_clk) begin
     gated_edges++;
+    edges_since_change++;
     if (rdy !== 1'b1) begin
       gate_reported = 1'b0;
-    end else if (!gate_reported) begin
+    end else if (edges_since_change > IDLE_EDGES && !gate_reported) begin
       gate_reported = 1'b1;
-      fail("sequencer clock ran with RDY high");
+      fail($sformatf("sequencer clock ran %0d edges with RDY high and no mode change", edges_since_change));
     end
   end
 
@@ -149,7 +221,7 @@ module seq_model_tb;
   endtask
 
   // Wait, in 1 ns polls, for the outputs to reach a code.
-  task automatic reach(input logic [3:0] code, input realtime limit, input string what);
+  task automatic reach(input logic [4:0] code, input realtime limit, input string what);
     for (int step = 0; step < $rtoi(limit) && outputs !== code; step++) #1;
     checks++;
     if (outputs !== code)
@@ -181,14 +253,14 @@ module seq_model_tb;
     realtime settled;
 
     wakes++;
-    reach(RUN, limit - ($realtime - released_at), $sformatf("RDY of wake %0d", wakes));
-    ready_at = $realtime - released_at;
+    reach(lp ? RUN_LP : RUN, limit - ($realtime - released_at), $sformatf("run state of wake %0d", wakes));
+    ready_at = ready_rose - released_at;
     #(HOLD);
     if ($realtime < released_at + OBSERVE) #(released_at + OBSERVE - $realtime);
 
     settled = last_out_of_band - released_at;
-    $display("wake %0d: RDY %0.1f ns, far end settled %0.1f ns after PD release",
-             wakes, ready_at, settled);
+    $display("wake %0d, LP %b: RDY %0.1f ns, far end settled %0.1f ns after PD release",
+             wakes, lp, ready_at, settled);
     if (timed) begin
       checks++;
       if (settled > WAKE_MAX)
@@ -209,6 +281,57 @@ module seq_model_tb;
     #(1000.0);
   endtask
 
+  // Change LP while awake and wait for the other run state. RDY must stay high
+  // and the far end within the band all through, the model's loop must end in
+  // the new mode, and the sequencer's clock must stop again.
+  task automatic change_mode(input logic mode, input realtime offset);
+    realtime started;
+    int      edges;
+
+    excursion = 0.0;
+    tracking  = 1'b1;
+    align(offset);
+    lp = mode;
+    started = $realtime;
+    for (int step = 0; step < $rtoi(CHANGE_MAX) && outputs !== (mode ? RUN_LP : RUN); step++) #1;
+    checks++;
+    if (outputs !== (mode ? RUN_LP : RUN))
+      fail($sformatf("LP %b left outputs %b after %0.0f ns", mode, outputs, $realtime - started));
+    #(HOLD);
+    tracking = 1'b0;
+    $display("LP %b while awake: run state after %0.1f ns, far end within %0.3f mV of %0.1f V",
+             mode, $realtime - HOLD - started, excursion * 1e3, TARGET);
+
+    checks++;
+    if (model.cancelling !== !mode) fail($sformatf("model loop cancelling %b with LP %b", model.cancelling, mode));
+    checks++;
+    if (excursion > BAND) fail($sformatf("far end moved %0.2f mV in a change of mode", excursion * 1e3));
+    edges = gated_edges;
+    #(1000.0);
+    checks++;
+    if (gated_edges != edges) fail($sformatf("clock ran on after LP %b", mode));
+  endtask
+
+  // Pulse LP across a rising clock edge while awake. Whether or not the
+  // synchroniser takes it, the macro must end in its run state again.
+  task automatic pulse_lp(input realtime width);
+    logic [4:0] run_code;
+
+    run_code = outputs;
+    tracking = 1'b1;
+    excursion = 0.0;
+    align(PERIOD - width / 2);
+    lp = !lp;
+    #(width);
+    lp = !lp;
+    #(CHANGE_MAX);
+    tracking = 1'b0;
+    checks++;
+    if (outputs !== run_code) fail($sformatf("LP pulse of %0.0f ns left outputs %b", width, outputs));
+    checks++;
+    if (excursion > BAND) fail($sformatf("far end moved %0.2f mV after an LP pulse", excursion * 1e3));
+  endtask
+
   // Hold the clock at the given level for a while.
   task automatic stop_clock(input logic level, input realtime duration);
     if (level) @(posedge clk);
@@ -222,7 +345,7 @@ module seq_model_tb;
   // ---------------------------------------------------------------------------
   // Test sequence
   // ---------------------------------------------------------------------------
-  logic [3:0] states[3] = '{BIAS, MAIN, NIC};
+  logic [4:0] states[3] = '{BIAS, MAIN, NIC};
   string      names[3]  = '{"BIAS", "MAIN", "NIC"};
 
   initial begin
@@ -283,6 +406,65 @@ module seq_model_tb;
     align(PERIOD - 20.0);
     power_down("MAIN", 60.0);
     wake_up();
+
+    // wake in the low-power mode, then changes of mode each way while awake
+    empty_line();
+    power_down("RUN", 300.0);
+    lp = 1'b1;
+    align(30.0);
+    release_pd();
+    reach(MAIN_LP, READY_MAX, "MAIN_LP");
+    finish_wake(READY_MAX, 1'b1);
+    checks++;
+    if (model.cancelling !== 1'b0) fail("model loop cancelling after a low-power wake");
+    change_mode(1'b0, 30.0);
+    change_mode(1'b1, 70.0);
+    change_mode(1'b0, 55.0);
+
+    // LP pulses shorter than a clock period, in RUN and in RUN_LP
+    pulse_lp(20.0);
+    change_mode(1'b1, 30.0);
+    pulse_lp(20.0);
+
+    // PD in RUN_LP, DARK and WARM, each followed by a wake in the mode of LP
+    empty_line();
+    power_down("RUN_LP", 300.0);
+    align(40.0);
+    wake_up();
+    lp = 1'b0;
+    reach(WARM, CHANGE_MAX, "WARM");
+    #(1.5 * PERIOD + 13.0);
+    power_down("WARM", 300.0);
+    align(40.0);
+    wake_up();
+    lp = 1'b1;
+    reach(DARK, CHANGE_MAX, "DARK");
+    power_down("DARK", 300.0);
+    align(40.0);
+    wake_up();
+
+    // LP changed in MAIN: the wake keeps the mode sampled on entering MAIN
+    // and changes it once awake
+    empty_line();
+    power_down("RUN_LP", 300.0);
+    lp = 1'b0;
+    align(30.0);
+    release_pd();
+    reach(MAIN, READY_MAX, "MAIN");
+    #(1.5 * PERIOD + 13.0);
+    lp = 1'b1;
+    reach(NIC, READY_MAX, "NIC with LP raised in MAIN");
+    finish_wake(READY_MAX, 1'b1);
+
+    empty_line();
+    power_down("RUN_LP", 300.0);
+    align(30.0);
+    release_pd();
+    reach(MAIN_LP, READY_MAX, "MAIN_LP");
+    #(2.5 * PERIOD + 13.0);
+    lp = 1'b0;
+    reach(RUN_LP, READY_MAX, "RUN_LP with LP lowered in MAIN");
+    finish_wake(READY_MAX, 1'b1);
 
     // clock stopped in the synchroniser, BIAS, MAIN and NIC
     empty_line();
