@@ -2,10 +2,11 @@
 # ============================================================================
 # run_model.py  fit the real-number model and compare it with transistors
 # ============================================================================
-"""Runs the loop, settle, bias_start and good_start decks on this corner's transistors,
-passes their figures to the real-number model as parameters, simulates the
-model in Icarus, and prints the model's settling and wake errors against the
-settle and whole decks."""
+"""Runs the loop and settle decks in both modes and the bias_start and
+good_start decks on this corner's transistors, passes their figures to the
+real-number model as parameters, simulates the model in Icarus in both modes,
+and prints the model's settling and wake errors against the settle and whole
+decks in each mode."""
 
 import math
 import os
@@ -16,6 +17,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+MODE = re.compile(r"^\.param\s+lp\s*=")
+SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "line_driver_model.sv", ROOT / "rtl" / "seq.sv"]
 
 
 def figures(text):
@@ -30,25 +33,66 @@ def figures(text):
     return found
 
 
-def deck(name, header, netlist):
-    """A bench deck with this corner's models and cells, its includes made absolute."""
-    lines = (ROOT / "tb" / f"{name}.spice").read_text().splitlines()
+def deck(path, header, netlist, lp=None):
+    """A bench deck with this corner's models and cells, its includes made
+    absolute, and its mode parameter set when lp is given."""
+    lines = Path(path).read_text().splitlines()
     body = [f".include {header}", f".include {netlist}"]
+    modes = 0
     for line in lines[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
-        body.append(f".include {(ROOT / 'tb' / match[1]).resolve()}" if match else line)
-    return f"* {name} for the model fit\n" + "\n".join(body) + "\n"
+        if match:
+            line = f".include {(Path(path).parent / match[1]).resolve()}"
+        elif lp is not None and MODE.match(line):
+            line = f".param lp = {lp}"
+            modes += 1
+        body.append(line)
+    if lp is not None and modes != 1:
+        sys.exit(f"run_model: {path} sets lp {modes} times, not once")
+    return f"* {Path(path).stem} for the model fit\n" + "\n".join(body) + "\n"
 
 
-def simulate(name, folder, header, netlist, wanted):
-    path = folder / f"model_{name}.spice"
-    path.write_text(deck(name, header, netlist))
+def simulate(name, folder, header, netlist, wanted, lp=None):
+    run = f"{name}_lp" if lp else name
+    path = folder / f"model_{run}.spice"
+    path.write_text(deck(ROOT / "tb" / f"{name}.spice", header, netlist, lp))
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"model_{name}.log").write_text(done.stdout + done.stderr)
+    (folder / f"model_{run}.log").write_text(done.stdout + done.stderr)
     found = figures(done.stdout)
     missing = [key for key in wanted if key not in found or not math.isfinite(found[key])]
     if done.returncode or missing or re.search(r"(?m)^(Error|ERROR)", done.stdout):
-        sys.exit(f"run_model: {name} gave no {', '.join(missing) or 'clean run'}; see {folder}/model_{name}.log")
+        sys.exit(f"run_model: {run} gave no {', '.join(missing) or 'clean run'}; see {folder}/model_{run}.log")
+    return found
+
+
+def converter_dark(path):
+    """True when EN_NIC stayed below half the supply through a wake that
+    raised RDY, read from the whole deck's wake.txt."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    columns = {name: [] for name in names}
+    for line in lines[1:]:
+        if line.strip():
+            for name, value in zip(names, line.split()):
+                columns[name].append(float(value))
+    wanted = ["v(pd)", "v(xdut.en_nic)", "v(rdy)"]
+    if any(not columns.get(name) for name in wanted):
+        sys.exit(f"run_model: {path} has no {', '.join(name for name in wanted if not columns.get(name))}")
+    supply = max(columns["v(pd)"])
+    if max(columns["v(rdy)"]) < supply / 2:
+        sys.exit(f"run_model: RDY never rose in {path}")
+    return max(columns["v(xdut.en_nic)"]) < supply / 2
+
+
+def run_model(folder, parameters, lp):
+    build = folder / f"model_lp{lp}.vvp"
+    options = [f"-Pmodel_tb.{key}={value:.6g}" for key, value in parameters.items()] + [f"-Pmodel_tb.LP={lp}"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(build), *options, *map(str, SOURCES)], check=True)
+    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, check=True)
+    found = figures(done.stdout)
+    missing = [key for key in ("model_settle_ns", "model_wake_us") if key not in found]
+    if missing:
+        sys.exit(f"run_model: the model at lp = {lp} printed no {', '.join(missing)}")
     return found
 
 
@@ -56,38 +100,43 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # block runs at this corner
-    loop = simulate("loop", folder, header, netlist, ["ugb_hz", "pm_deg"])
-    settle = simulate("settle", folder, header, netlist, ["settle_ns", "slew_v_per_us"])
+    # block runs at this corner, converter cancelling and dark
+    loop = simulate("loop", folder, header, netlist, ["ugb_hz", "pm_deg"], lp=0)
+    loop_dark = simulate("loop", folder, header, netlist, ["ugb_hz", "pm_deg"], lp=1)
+    settle = simulate("settle", folder, header, netlist, ["settle_ns", "slew_v_per_us"], lp=0)
+    settle_dark = simulate("settle", folder, header, netlist, ["settle_ns", "slew_v_per_us"], lp=1)
     bias = simulate("bias_start", folder, header, netlist, ["start_ns"])
     good = simulate("good_start", folder, header, netlist, ["good_ns"])
-    whole = simulate("whole", folder, header, netlist, ["wake_us"])
 
-    # model run
+    # whole macro in both modes
+    whole = simulate("whole", folder, header, netlist, ["wake_us"], lp=0)
+    if converter_dark(folder / "wake.txt"):
+        sys.exit("run_model: whole at lp = 0 never raised EN_NIC")
+    whole_dark = simulate("whole", folder, header, netlist, ["wake_us"], lp=1)
+    if not converter_dark(folder / "wake.txt"):
+        sys.exit("run_model: whole at lp = 1 raised EN_NIC, so the macro did not take the low-power mode")
+
+    # model runs
     parameters = {"UGB_HZ": loop["ugb_hz"], "PM_DEG": loop["pm_deg"],
-                  "SLEW_V_PER_US": settle["slew_v_per_us"], "BIAS_NS": bias["start_ns"],
-                  "GOOD_NS": good["good_ns"]}
-    build = folder / "model.vvp"
-    sources = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "line_driver_model.sv", ROOT / "rtl" / "seq.sv"]
-    compile_line = ["iverilog", "-g2012", "-o", str(build)] + [f"-Pmodel_tb.{key}={value:.6g}" for key, value in parameters.items()]
-    subprocess.run(compile_line + [str(source) for source in sources], check=True)
-    done = subprocess.run(["vvp", "-n", str(build)], capture_output=True, text=True, check=True)
-    model = figures(done.stdout)
-    missing = [key for key in ("model_settle_ns", "model_wake_us") if key not in model]
-    if missing:
-        sys.exit(f"run_model: the model printed no {', '.join(missing)}")
+                  "SLEW_V_PER_US": settle["slew_v_per_us"],
+                  "UGB_DARK_HZ": loop_dark["ugb_hz"], "PM_DARK_DEG": loop_dark["pm_deg"],
+                  "SLEW_DARK_V_PER_US": settle_dark["slew_v_per_us"],
+                  "BIAS_NS": bias["start_ns"], "GOOD_NS": good["good_ns"]}
+    model = run_model(folder, parameters, 0)
+    model_dark = run_model(folder, parameters, 1)
 
     # comparison
-    error = 100 * abs(model["model_settle_ns"] - settle["settle_ns"]) / settle["settle_ns"]
-    wake_error = 100 * (model["model_wake_us"] - whole["wake_us"]) / whole["wake_us"]
     for key, value in parameters.items():
         print(f"model_{key.lower()} = {value:.6g}")
-    print(f"model_settle_ns = {model['model_settle_ns']:.6g}")
-    print(f"model_wake_us = {model['model_wake_us']:.6g}")
-    print(f"transistor_settle_ns = {settle['settle_ns']:.6g}")
-    print(f"settle_error_pct = {error:.4g}")
-    print(f"transistor_wake_us = {whole['wake_us']:.6g}")
-    print(f"wake_error_pct = {wake_error:.4g}")
+    for suffix, mine, settled, woken in (("", model, settle, whole), ("_lp", model_dark, settle_dark, whole_dark)):
+        error = 100 * abs(mine["model_settle_ns"] - settled["settle_ns"]) / settled["settle_ns"]
+        wake_error = 100 * (mine["model_wake_us"] - woken["wake_us"]) / woken["wake_us"]
+        print(f"model_settle{suffix}_ns = {mine['model_settle_ns']:.6g}")
+        print(f"model_wake{suffix}_us = {mine['model_wake_us']:.6g}")
+        print(f"transistor_settle{suffix}_ns = {settled['settle_ns']:.6g}")
+        print(f"settle{suffix}_error_pct = {error:.4g}")
+        print(f"transistor_wake{suffix}_us = {woken['wake_us']:.6g}")
+        print(f"wake{suffix}_error_pct = {wake_error:.4g}")
 
 
 if __name__ == "__main__":
