@@ -205,6 +205,36 @@ in the sequencer's own benches and flow, and the model's in its testbench.
        each corner from the good_start deck, and the model bench's clock
        rises when the whole bench's does. The model now wakes 7% to 12%
        early.
+   * - The model's loop stayed dark after EN_NIC rose, in Icarus, with a
+       scratch sequencer that decoded its enables from a binary state code
+       (not kept).
+     - The mode was latched by the edges, set on EN_NIC's rise and cleared on
+       EN_WARM's fall. Icarus gave EN_WARM a zero-time low glitch at the step
+       to NIC, which cleared the mode again in the same time step.
+     - The mode is read from the levels of EN_NIC and EN_WARM at each step of
+       the model's integration, which a zero-time glitch cannot reach. The
+       bench's check that RDY stays high reads RDY after a zero delay for the
+       same reason.
+   * - In Verilator the sequencer bench around the model reported the
+       sequencer's clock running with RDY high after every mode change (15
+       failures), and Icarus reported none.
+     - The count of gated edges since the last change was cleared by
+       ``always @(lp or outputs)``, which Verilator takes as combinational
+       logic, so the count was never cleared.
+     - The count is cleared on both edges of LP and in the monitor of the
+       outputs. The bench gives no failure in either simulator.
+   * - The low-power mode's settling error is 32.7% at tt, against 5.2%,
+       5.4% and 3.6% at ss_cold, ss_hot and ff_hot (model bench, settle
+       deck at lp = 1, extracted converter core, with the converter circuit
+       of the landed revision).
+     - At tt the transistors' far end overshoots its settled value by
+       2.65 mV, just past the 2 mV band, and settles at 81.2 ns once it is
+       back inside. The two-pole fit to 9.13 MHz and 69.9 deg overshoots by
+       1.88 mV, inside the band, so the model settles at 54.7 ns, before
+       the peak. The responses differ by 0.4% of the step at the peak, and
+       the band turns that into a third of the settling time.
+     - None. The figure is printed as model.settle_lp_error_pct and judged
+       by no row.
 
 1.5 Power-down entry and wake
 -----------------------------
