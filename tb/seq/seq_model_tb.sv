@@ -84,8 +84,8 @@ module seq_model_tb;
   realtime    last_rise = 0.0;
   realtime    warm_since = 0.0;
 
-  function automatic logic legal_step(input logic [4:0] prior, input logic [4:0] from, input logic [4:0] to);
-    if (from === DARK) return (prior === RUN) ? to === RUN_LP : (prior === RUN_LP && to === RUN);
+  function automatic logic legal_step(input logic [4:0] earlier, input logic [4:0] from, input logic [4:0] to);
+    if (from === DARK) return (earlier === RUN) ? to === RUN_LP : (earlier === RUN_LP && to === RUN);
     case (from)
       OFF:     return to === BIAS;
       BIAS:    return to === MAIN || to === MAIN_LP;
