@@ -5,8 +5,8 @@
 """Runs the loop and settle decks in both modes and the bias_start and
 good_start decks on this corner's transistors, passes their figures to the
 real-number model as parameters, simulates the model in Icarus in both modes,
-and prints the model's settling and wake errors against the settle and whole
-decks in each mode."""
+and prints the model's errors in each mode: with the argument settle against
+the settle deck, with wake against the whole deck."""
 
 import math
 import os
@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 MODE = re.compile(r"^\.param\s+lp\s*=")
 SOURCES = [ROOT / "model" / "model_tb.sv", ROOT / "model" / "line_driver_model.sv", ROOT / "rtl" / "seq.sv"]
+PARTS = ("settle", "wake")
 
 
 def figures(text):
@@ -96,7 +97,9 @@ def run_model(folder, parameters, lp):
     return found
 
 
-def main():
+def main(parts):
+    if not parts or any(part not in PARTS for part in parts):
+        sys.exit(f"usage: run_model.py {' '.join(f'[{part}]' for part in PARTS)}, at least one")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
@@ -109,12 +112,13 @@ def main():
     good = simulate("good_start", folder, header, netlist, ["good_ns"])
 
     # whole macro in both modes
-    whole = simulate("whole", folder, header, netlist, ["wake_us"], lp=0)
-    if converter_dark(folder / "wake.txt"):
-        sys.exit("run_model: whole at lp = 0 never raised EN_NIC")
-    whole_dark = simulate("whole", folder, header, netlist, ["wake_us"], lp=1)
-    if not converter_dark(folder / "wake.txt"):
-        sys.exit("run_model: whole at lp = 1 raised EN_NIC, so the macro did not take the low-power mode")
+    if "wake" in parts:
+        whole = simulate("whole", folder, header, netlist, ["wake_us"], lp=0)
+        if converter_dark(folder / "wake.txt"):
+            sys.exit("run_model: whole at lp = 0 never raised EN_NIC")
+        whole_dark = simulate("whole", folder, header, netlist, ["wake_us"], lp=1)
+        if not converter_dark(folder / "wake.txt"):
+            sys.exit("run_model: whole at lp = 1 raised EN_NIC, so the macro did not take the low-power mode")
 
     # model runs
     parameters = {"UGB_HZ": loop["ugb_hz"], "PM_DEG": loop["pm_deg"],
@@ -128,16 +132,19 @@ def main():
     # comparison
     for key, value in parameters.items():
         print(f"model_{key.lower()} = {value:.6g}")
-    for suffix, mine, settled, woken in (("", model, settle, whole), ("_lp", model_dark, settle_dark, whole_dark)):
-        error = 100 * abs(mine["model_settle_ns"] - settled["settle_ns"]) / settled["settle_ns"]
-        wake_error = 100 * (mine["model_wake_us"] - woken["wake_us"]) / woken["wake_us"]
-        print(f"model_settle{suffix}_ns = {mine['model_settle_ns']:.6g}")
-        print(f"model_wake{suffix}_us = {mine['model_wake_us']:.6g}")
-        print(f"transistor_settle{suffix}_ns = {settled['settle_ns']:.6g}")
-        print(f"settle{suffix}_error_pct = {error:.4g}")
-        print(f"transistor_wake{suffix}_us = {woken['wake_us']:.6g}")
-        print(f"wake{suffix}_error_pct = {wake_error:.4g}")
+    if "settle" in parts:
+        for suffix, mine, settled in (("", model, settle), ("_lp", model_dark, settle_dark)):
+            error = 100 * abs(mine["model_settle_ns"] - settled["settle_ns"]) / settled["settle_ns"]
+            print(f"model_settle{suffix}_ns = {mine['model_settle_ns']:.6g}")
+            print(f"transistor_settle{suffix}_ns = {settled['settle_ns']:.6g}")
+            print(f"settle{suffix}_error_pct = {error:.4g}")
+    if "wake" in parts:
+        for suffix, mine, woken in (("", model, whole), ("_lp", model_dark, whole_dark)):
+            error = 100 * (mine["model_wake_us"] - woken["wake_us"]) / woken["wake_us"]
+            print(f"model_wake{suffix}_us = {mine['model_wake_us']:.6g}")
+            print(f"transistor_wake{suffix}_us = {woken['wake_us']:.6g}")
+            print(f"wake{suffix}_error_pct = {error:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

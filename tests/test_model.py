@@ -102,10 +102,21 @@ def test_fit_fails_without_transistor_figures(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* nothing\n")
     environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(empty), "SIGNOFF_NETLIST": str(empty)}
-    done = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py")], env=environment,
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), "settle", "wake"], env=environment,
                           capture_output=True, text=True, timeout=300)
     assert done.returncode != 0
+    assert "loop gave no" in done.stderr
     assert "settle_error_pct" not in done.stdout
+
+
+@pytest.mark.parametrize("arguments", [[], ["settle", "settling"]])
+def test_fit_refuses_an_unknown_part(tmp_path, arguments):
+    environment = os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "none", "SIGNOFF_NETLIST": "none"}
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), *arguments], env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "usage" in done.stderr
+    assert not list(tmp_path.iterdir())
 
 
 def loop_and_line_settle_ns(ugb_hz, pm_deg, tau_line, band=0.01):
