@@ -11,6 +11,7 @@ T {---- ports ----} -200 -740 0 0 0.25 0.25 {}
 C {iopin.sym} -160 -680 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -160 -640 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -160 -600 0 0 {name=p3 lab=EN}
+C {ipin.sym} -160 -580 0 0 {name=p6 lab=EN_WARM}
 C {iopin.sym} -160 -560 0 0 {name=p4 lab=IB_MAIN}
 C {iopin.sym} -160 -520 0 0 {name=p5 lab=IB_NIC}
 
@@ -61,8 +62,8 @@ C {lab_pin.sym} 720 0 0 1 {name=l23 lab=VSS}
 T {2 units, 10 uA sink} 660 60 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN4 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l24 lab=IB_NIC}
-C {lab_pin.sym} 880 0 0 0 {name=l25 lab=NB}
+C {lab_pin.sym} 920 -30 0 1 {name=l24 lab=NIC_SINK}
+C {lab_pin.sym} 880 0 0 0 {name=l25 lab=NB_NIC}
 C {lab_pin.sym} 920 30 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l27 lab=VSS}
 T {4 units, 20 uA sink} 860 60 0 0 0.2 0.2 {}
@@ -139,3 +140,17 @@ C {capa.sym} 2300 0 0 0 {name=Cw2 value=5f lvs_ignore=open}
 C {lab_pin.sym} 2300 -30 0 1 {name=l62 lab=PB}
 C {lab_pin.sym} 2300 30 0 1 {name=l63 lab=VSS}
 T {estimated routing} 2060 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MN10 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 200 0 0 {name=l201 lab=EN_WARM}
+C {lab_pin.sym} 920 170 0 1 {name=l202 lab=IB_NIC}
+C {lab_pin.sym} 920 200 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} 920 230 0 1 {name=l204 lab=NIC_SINK}
+T {cuts IB_NIC while the converter is dark,
+40 mV at 20 uA} 820 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1100 200 0 0 {name=RNB W=0.35 L=1000 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1100 170 0 1 {name=l205 lab=NB}
+C {lab_pin.sym} 1100 230 0 1 {name=l206 lab=NB_NIC}
+C {lab_pin.sym} 1080 200 0 0 {name=l207 lab=VSS}
+T {1 Mohm. MN4 returns its gate charge to its own gate when
+MN10 switches, and RNB passes it to NB over about 150 ns,
+so IB_MAIN barely moves} 1020 260 0 0 0.2 0.2 {}

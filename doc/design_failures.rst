@@ -496,3 +496,141 @@ a transistor-level run of the whole macro with the routed sequencer.
      - The header is 12 um, which gives 0.17 V. A 0.34 pF rail capacitor
        instead gave 0.20 V.
 
+1.10 Converter modes, not in this revision
+------------------------------------------
+
+The failures below were met while the converter was given its dark state
+and a start and stop of its own on EN_WARM and EN_NIC. They were found with
+a bench of converter starts and stops on the analog core, which is not
+kept, and the whole, pd and bias_start benches on the converter's schematic,
+in runs made during design with ``signoff sim --schematic`` and not kept. Figures are the worst excursion of
+OUT from its settled value unless marked.
+
+The converter described here was built, drawn and signed off alone
+(``signoff run signoff/nic_core.toml``, SIGNOFF PASS, cell 234330 um2),
+but it fails rows of the whole macro once extracted, so this revision
+keeps the landed converter core. Its dark state is the landed core with
+EN_WARM on the pin that was EN_MAIN, and IB_NIC is cut in bias_core.
+The mode-change rows stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - With the feet switched while the amplifier followed SENSE, NLOAD
+       swung by up to 280 mV and OUT by 12 mV at tt.
+     - SENSE carries the 2 pF of CATT to OUT, so it lags the warm-up tap
+       by tens of ns as the feet change, while FEEDBACK has only CZERO.
+     - The amplifier follows REF_TAP, the tap of an unloaded copy of the
+       ratio on OUT, while EN_NIC is low (MSELW, MSELS), and CREF matches
+       CZERO. SENSE is still held at the warm-up tap by MJOIN2.
+   * - With the tail and MSOURCE on one held node, the tie carried up to
+       87 uA into OUT while the converter biased, and OUT rose by 4 mV.
+     - MSOURCE conducted before the first stage could hold STAGE1, since
+       both gates moved together and the tail was twelve times smaller.
+     - The tail takes IBIAS directly (through MPASST), and MSOURCE through
+       RGATE of 50 kohm after CKICK has taken its gate to just above its
+       threshold.
+   * - Switching IB_NIC in bias_core moved OUT by -5.8 mV at the stop and
+       +5.5 mV at the start at tt, with NLOAD still.
+     - MN4's gate charge changes as its drain falls to 0 V, which kicks
+       NB and so IB_MAIN and the output stage of the main amplifier. An RC
+       on MN10's gate only moved the kick in time.
+     - MN4's gate takes NB through RNB of 1 Mohm, so the charge returns to
+       NB over about 150 ns. A 0.5 pF capacitor on that node slowed the
+       start of the bias core to 792 ns at ss_cold and was dropped.
+   * - The feet closed within 30 ns and OUT fell by 11 mV at tt.
+     - The warm-up and reference dividers drew 38 uA from OUT in that
+       time, since an NMOS foot goes from open to closed within about
+       0.2 V of its gate.
+     - The warm-up divider hangs from NLOAD, so the amplifier carries its
+       current. FEET first approaches FEET_TOP, a threshold and about
+       0.4 V, through RFEET, and rises to VDD at EN_NIC (MFULL). The tie
+       is released only once FEET_CLOSED is high.
+   * - Untied with the feet open, the converter rang at about 65 MHz and
+       moved OUT by 2.5 mV at tt.
+     - The amplifier is compensated for a feedback factor of a quarter, and
+       rings as a follower.
+     - The tie holds NLOAD until the feet are closed.
+   * - At ss_cold MSOURCE and the tail never reached their bias within
+       600 ns of EN_WARM, and NLOAD fell by 0.59 V after the tie opened.
+     - The PMOS pass switches of the held bias cannot pass a gate voltage
+       1.16 V below VDD.
+     - MPASS and MPASST are transmission gates (MPASSN, MPASSTN).
+   * - At ss_cold the stop moved OUT by 24.6 mV.
+     - LAST came from a second inverter on DELAY with a high threshold,
+       which at 1.62 V fell together with LATE, so MHOLD cut MSINK while
+       MSOURCE was still at its bias.
+     - LAST comes from a second RC stage (RDELAY2, CDELAY2) after LATE.
+   * - With the 2.5/0.15 mirror, NLOAD settled 35 mV below OUT when the
+       tie opened at tt.
+     - The first stage's systematic offset follows STAGE1, which is low
+       while MSOURCE is still short of its bias.
+     - MMIRD and MMIRO are 8.3/0.5. NLOAD then lies within 5 mV of OUT
+       at the tie's release.
+   * - The first power-down test moved OUT by 106 mV at PD entry at tt
+       (rewake bench), against 60 mV.
+     - PD clears EN_WARM and EN_NIC at once, and the converter ran its slow
+       stop against a line that the main amplifier no longer held.
+     - CUT_B, low for about 30 ns when EN_WARM falls with EN_NIC still
+       high, turns MSOURCE, the tail and MSINK off and closes the tie at
+       once (MCUTG, MCUTT, MCUTS, MCUTTIE, MCUTF), as MGATEOFF did before.
+   * - Power-down current of 11.6 uA at ff_hot.
+     - The new CUT net shared its name with the node between RFAST and
+       MFAST, which shorted DELAY's discharge path.
+     - Renamed. The logic PMOS are also L = 0.35 um against leakage.
+   * - Taking the amplifier onto SENSE as soon as the feet had closed,
+       instead of at EN_NIC, moved OUT by 90 mV at tt.
+     - SENSE then sits at the warm-up tap, which hangs from NLOAD, so the
+       amplifier compared NLOAD with itself and lost its reference to OUT.
+     - Dropped. The amplifier moves to SENSE at EN_NIC.
+
+The failures below are not mended in this revision. Their figures come from
+``signoff sim signoff/line_driver.toml whole rewake long_pd --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0`` and the start-and-stop bench, with
+the converter core extracted,
+and are given as tt / ss_cold / ss_hot / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - State
+   * - The step on OUT after EN_NIC in the whole bench (row nic_start,
+       6 mV) is 6.59 / 18.8 / 46.5 / 3.09 mV.
+     - In the wake the line still slews at EN_NIC, and SENSE lags OUT / 4
+       by the time constant of CATT on the warm-up tap, while REF_TAP does
+       not. The amplifier's move from REF_TAP to SENSE at EN_NIC is then a
+       step, which the landed circuit, whose amplifier followed SENSE
+       throughout, did not have.
+     - Open.
+   * - The start-and-stop bench moves OUT by 8.08 / 10.1 / 4.97 / 4.81 mV at the
+       stop and 6.99 / 24.3 / 50.5 / 5.57 mV at the start, against
+       4.68 / 6.27 / 4.06 / 3.72 mV and 3.91 / 6.41 / 3.08 / 4.74 mV with
+       the schematic core.
+     - The drawn core is about 1000 um wide, and the long tracks of FEET,
+       REF_TAP, AMP_IN and SENSE add capacitance that slows the feet and
+       upsets the matching of the taps. At ss_hot the feet are not closed
+       by EN_NIC, so FEET steps to VDD and the amplifier moves to SENSE
+       with the taps 80 mV apart.
+     - Open.
+   * - The re-wakes after 300 ns and 20 ns move OUT by 52.9 / 46.1 / 66.9 /
+       62.4 mV and 52.3 / 45.9 / 66.1 / 61.8 mV (rows rewake_long_out and
+       rewake_short_out, 60 mV). PD entry itself moves OUT by 46.0 / 44.0 /
+       57.5 / 50.4 mV, against 24.5 / 25.5 / 30.8 / 26.5 mV in the landed
+       circuit.
+     - The converter's cut at power-down acts through CUT_B, two gates
+       behind EN_WARM, where MGATEOFF and MTIE once took EN_MAIN directly.
+       Widening the NAND that drives CUT_B and the WARM_OFF inverter took
+       PD entry from 68.9 mV to 57.5 mV at ss_hot. The re-wakes were not
+       analysed further.
+     - Open.
+   * - After a long power-down OUT moves by 49.0 / 61.7 / 46.8 / 49.4 mV
+       with the line floating (row long_pd_float_out, 60 mV).
+     - Not analysed.
+     - Open.

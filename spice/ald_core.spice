@@ -6,7 +6,7 @@
 .subckt ald_core VDD VSS VREF OUT FB NOUT NLOAD EN_BIAS EN_MAIN EN_WARM EN_NIC
 
 * blocks
-xbias VDD VSS EN_BIAS IB_MAIN IB_NIC                  bias_core
+xbias VDD VSS EN_BIAS EN_WARM IB_MAIN IB_NIC          bias_core
 xmain VDD VSS VREF FB OUT IB_MAIN EN_MAIN EN_BIAS     main_amp
 xnic  VDD VSS OUT NOUT NLOAD IB_NIC EN_WARM EN_NIC    nic_core
 

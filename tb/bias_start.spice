@@ -11,7 +11,7 @@ ven en_source 0 pwl(0 0 100n 0 101n {vdd})
 ren en_source en 50
 
 * bias core into both amplifiers, which stay disabled
-xbias vdd 0 en ib_main_sense ib_nic bias_core
+xbias vdd 0 en 0 ib_main_sense ib_nic bias_core
 vsense ib_main_sense ib_main 0
 xmain vdd 0 vref out out ib_main 0 en main_amp
 xnic  vdd 0 out nout nout ib_nic 0 0 nic_core

@@ -11,7 +11,7 @@ vref vref 0 {vref_dc}
 ven  en   0 {vdd}
 
 * blocks of ald_core, main amplifier off so that the test source owns OUT
-xbias vdd 0 en ib_main ib_nic bias_core
+xbias vdd 0 en en ib_main ib_nic bias_core
 xmain vdd 0 vref drive drive ib_main 0 en main_amp
 xnic  vdd 0 nic_out nload nload ib_nic en en nic_core
 
