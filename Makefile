@@ -69,6 +69,9 @@ $(SEQ_NET): rtl/seq.sv $(SEQ_FLOW)
 sim: deps all
 	signoff sim $(CONFIG) whole --corner tt --samples 0
 
+# Parallel runs of the simulations outside CI (make mismatch SIM_JOBS=8).
+SIM_JOBS ?= 2
+
 # Crossings of the specification's ranges that CI does not run. The corner
 # list is joined with the benches and cells of the sign-off configuration.
 CROSSINGS  := ff_cold,ff_hot_low,ss_low_cold,ss_low_hot
@@ -84,7 +87,7 @@ export DROP_CORNER_ROWS := /^\[\[spec\]\]/ { block = $$0 "\n"; inside = 1; next 
 crossings: deps all
 	@mkdir -p $(BUILD)/cross
 	{ cat tb/crossings.corners.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d' | awk "$$DROP_CORNER_ROWS"; } > $(BUILD)/cross/crossings.toml
-	signoff sim $(BUILD)/cross/crossings.toml $(CROSS_RUNS) --corner $(CROSSINGS) --samples 0 -j 2 --out $(CROSS_OUT)
+	signoff sim $(BUILD)/cross/crossings.toml $(CROSS_RUNS) --corner $(CROSSINGS) --samples 0 -j $(SIM_JOBS) --out $(CROSS_OUT)
 
 # Mismatch samples of the loop and settling benches at every locked corner,
 # which CI does not run. The locked corners are joined with the project's
@@ -97,7 +100,7 @@ mismatch: deps all
 	@mkdir -p $(BUILD)/mismatch
 	{ awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); cat tb/mismatch.rows.toml; sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; } > $(BUILD)/mismatch/mismatch.toml
 	signoff validate $(BUILD)/mismatch/mismatch.toml
-	signoff sim $(BUILD)/mismatch/mismatch.toml $(MISMATCH_RUNS) --samples 10 -j 2 --out $(MISMATCH_OUT)
+	signoff sim $(BUILD)/mismatch/mismatch.toml $(MISMATCH_RUNS) --samples 10 -j $(SIM_JOBS) --out $(MISMATCH_OUT)
 
 # The wake on a 100 us supply ramp at tt, which is too long for CI. The
 # locked corners are joined with the benches and cells of the sign-off

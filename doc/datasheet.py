@@ -26,7 +26,7 @@ LINES = ROOT / "build" / "datasheet" / "lines"
 LINES_NIC = ROOT / "build" / "datasheet" / "lines_nic"
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
-EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off", "soft_start"]
+EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off", "soft_start", "model_wake"]
 EXTRA_LP_BENCHES = ["noise", "psrr", "soft_start", "rewake", "long_pd", "ramp"]
 LINE_PF = [12, 16, 20, 40]
 LP = "_lp_1.0"        # run folders of a bench in the low-power mode
@@ -135,7 +135,7 @@ def row_values(path, row):
 def simulate_extra(benches, folder, *at):
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(CORNERS),
-               "--samples", "0", "-j", "4", "--out", str(folder)]
+               "--samples", "0", "-j", "8", "--out", str(folder)]
     for values in at:
         command += ["--at", values]
     print(" ".join(command), flush=True)
@@ -483,13 +483,26 @@ def main():
             ("Phase margin, converter on", "deg", "loop", "pm_deg", 1.0, source + " (loop)"),
         ], runs),
         "model": per_corner("Figure", [
-            ("Settling, model", "ns", "model", "model_settle_ns", 1.0, f"model; {RUN_SIGNOFF} (model)"),
-            ("Settling, transistors", "ns", "model", "transistor_settle_ns", 1.0,
+            ("Settling, cancellation mode, model", "ns", "model", "model_settle_ns", 1.0,
+             f"model; {RUN_SIGNOFF} (model)"),
+            ("Settling, cancellation mode, transistors", "ns", "model", "transistor_settle_ns", 1.0,
              f"extracted core; {RUN_SIGNOFF} (model)"),
-            ("Settling error, at most 15%", "%", "model", "settle_error_pct", 1.0, f"{RUN_SIGNOFF} (model)"),
-            ("Wake, model", "us", "model", "model_wake_us", 1.0, f"model; {RUN_SIGNOFF} (model)"),
-            ("Wake, transistors", "us", "model", "transistor_wake_us", 1.0, f"extracted core; {RUN_SIGNOFF} (model)"),
-            ("Wake error, model less transistors", "%", "model", "wake_error_pct", 1.0, f"{RUN_SIGNOFF} (model)"),
+            ("Settling error, cancellation mode, at most 15%", "%", "model", "settle_error_pct", 1.0,
+             f"{RUN_SIGNOFF} (model)"),
+            ("Settling, low-power mode, model", "ns", "model", "model_settle_lp_ns", 1.0,
+             f"model; {RUN_SIGNOFF} (model)"),
+            ("Settling, low-power mode, transistors", "ns", "model", "transistor_settle_lp_ns", 1.0,
+             f"extracted core; {RUN_SIGNOFF} (model)"),
+            ("Settling error, low-power mode", "%", "model", "settle_lp_error_pct", 1.0, f"{RUN_SIGNOFF} (model)"),
+            ("Wake, cancellation mode, model", "us", "model_wake", "model_wake_us", 1.0, f"model; {RUN_EXTRA} (model_wake)"),
+            ("Wake, cancellation mode, transistors", "us", "model_wake", "transistor_wake_us", 1.0,
+             f"extracted core; {RUN_EXTRA} (model_wake)"),
+            ("Wake error, cancellation mode", "%", "model_wake", "wake_error_pct", 1.0, f"{RUN_EXTRA} (model_wake)"),
+            ("Wake, low-power mode, model", "us", "model_wake", "model_wake_lp_us", 1.0,
+             f"model; {RUN_EXTRA} (model_wake)"),
+            ("Wake, low-power mode, transistors", "us", "model_wake", "transistor_wake_lp_us", 1.0,
+             f"extracted core; {RUN_EXTRA} (model_wake)"),
+            ("Wake error, low-power mode", "%", "model_wake", "wake_lp_error_pct", 1.0, f"{RUN_EXTRA} (model_wake)"),
         ], runs),
         "low_reference": per_corner("Reference at 0.4 V", [
             ("Unity-gain bandwidth into the line", "MHz", "loop", "ugb_hz", 1e-6, source + " (loop)"),

@@ -59,7 +59,7 @@ def temperature_config(config):
 
 def simulate(config, benches, corners, folder, at=None):
     command = ["signoff", "sim", str(config), *benches, "--corner", ",".join(corners),
-               "--samples", "0", "-j", "1", "--out", str(folder)] + (["--at", at] if at else [])
+               "--samples", "0", "-j", "4", "--out", str(folder)] + (["--at", at] if at else [])
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{folder.name}.log").write_text(done.stdout + done.stderr)
@@ -255,7 +255,7 @@ def write_figures(used):
         rows.append((name, f"{value:.5g}", unit(name), run.bench, run.corner, str(run.path.relative_to(ROOT))))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     lines = ["Figures of the datasheet curves, printed by the benches under signoff sim",
-             "(--samples 0 -j 1), with the converter core nic_core extracted.", ""]
+             "(--samples 0 -j 4), with the converter core nic_core extracted.", ""]
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     path = OUT / "figures.txt"
     path.write_text("\n".join(lines) + "\n")

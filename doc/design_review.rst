@@ -458,3 +458,210 @@ capacitors: the wake after a long power-down moves OUT by 83.3 mV at
 ss_low_cold and 74.7 mV at ss_low_hot, and the re-wake after a 300 ns pulse
 reaches 60.4 mV at ss_low_hot, against 60 mV. Their causes were not
 analysed. They are open and stand in signoff/pending.
+
+7. The modes
+============
+
+This revision answers the mode findings of the second landed revision's
+reading (21 and 28) and of the reading of the modes plan (30 to 32). Figures
+are tt / ss_cold / ss_hot / ff_hot with the converter core extracted. The
+"before" figures of finding 30 come from the mode bench run on this
+revision's sequencer with the landed converter, which is also the converter
+of this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 21
+     - The converter drew 0.686 of the macro's 1.049 mA at tt for 0.3 MHz
+       to 0.7 MHz of crossover, and holding EN_NIC low saved nothing,
+       because its amplifier ran from EN_MAIN and IB_NIC flowed on into
+       MN4.
+     - high
+     - A pin LP selects a low-power mode. EN_WARM, a new enable of the
+       sequencer, now drives the converter core's enable pin, so with LP
+       high the amplifier, both dividers and the ratio's foot are off and
+       the tie holds NLOAD at OUT. IB_NIC is cut in bias_core by MN10 on
+       EN_WARM, with MN4's gate fed from NB through RNB (about 1 Mohm), so
+       that the switch's charge does not kick IB_MAIN. Low-power supply
+       current @IDD_LP@ mA; crossover @UGB_LP@ MHz; margin @PM_LP@ deg. The
+       cancellation mode's smaller Miller capacitor, which the plan gives
+       the stretch crossover, is left for a later revision, so row
+       ugb_stretch stays open.
+     - rows ugb_lp, pm_lp, settle_lp, wake_lp, function_lp, idd_lp,
+       ipd_lp, offset_lp and the low-reference rows at LP high, every
+       corner; make mismatch
+   * - 28
+     - On a 12 pF line at ss_cold the converter loop's margin was 41.4 deg
+       and the net load 0.82 pF.
+     - low
+     - No change to the circuit. The datasheet gives the loops on 12 pF to
+       40 pF lines per mode, each the least of the four corners, so the
+       line range of each mode can be read from it.
+     - loop and nic_loop on 12, 16, 20 and 40 pF lines (make datasheet)
+   * - 30
+     - Entering the cancellation mode while awake: the landed converter
+       opens its tie, closes its feet and releases MSOURCE's gate at once,
+       and OUT moves 13.8 / 18.3 / 12.3 / 13.0 mV; leaving it, the
+       amplifier is cut with the tie and OUT moves 19.4 / 20.9 / 18.9 /
+       19.3 mV (mode bench), against 6 mV.
+     - high
+     - Not mended. A converter core with a self-timed start and stop
+       (amplifier biased behind the tie, feet ramped, tie released last,
+       bias held through the stop) met 3.1 to 4.7 mV on its schematic at
+       tt, ss_hot and ff_hot, but 6.3 / 6.4 mV at ss_cold, and once drawn
+       and extracted it moved OUT by up to 50.5 mV and broke rows
+       nic_start, rewake_long_out and long_pd_float_out. It is not in this
+       revision (doc/design_failures.rst section 1.10). The four mode-change
+       rows stand unmet in signoff/pending with these figures.
+     - rows mode_to_run_out, mode_to_run_far, mode_to_lp_out,
+       mode_to_lp_far, mode_rdy, mode_to_run_time and mode_to_lp_time,
+       every corner; make mismatch, 10 samples a corner
+   * - 31
+     - LP falling late in MAIN gave EN_NIC without a warm-up.
+     - medium
+     - LP passes two flops and is sampled once, at the end of BIAS, as the
+       wake's mode; MAIN raises EN_WARM only in the cancellation mode, and
+       a later change goes through DARK or WARM once the wake is done.
+       EN_WARM leads EN_NIC by at least four cycles on every path, which
+       the sequencer benches check on every run (399.5 ns on the
+       transistor-level macro at tt).
+     - seq_bench (LP toggled at every wake edge from 0 to 17, both modes,
+       Icarus and Verilator); mode bench
+   * - 32
+     - The clock gate could close on an asynchronous LP edge and cut a
+       clock edge short.
+     - medium
+     - The gate in seq_power is open while PD is low and either idle is
+       low or LP differs from the run state's mode (LP xnor EN_WARM), so
+       LP only opens it and the registered idle flop closes it. The plan's
+       reasoning was not enough on its own: the edge that clears idle is
+       enabled by LP alone, and if it also moved RUN to DARK a runt could
+       split the state code. While idle is set every state and counter flop
+       therefore holds, and a run state is left one edge after idle has
+       cleared, which costs one cycle.
+     - seq_bench (LP pulses shorter than a period and pulses ending within
+       2 ns of an edge, PD during a change, random starts); the mode bench
+       at every corner
+
+8. Review of the modes change
+=============================
+
+The change of section 7 was read once before it landed by a reviewer with no
+part in it, given the specification, the plan's section 10 and the change.
+It ran the mode bench at tt, ss_cold and ff_hot, the whole bench at tt, and
+two decks of its own at tt (one with internal nodes probed and PD raised in
+WARM, one with a 10 us stay in the low-power mode, also at ss_cold), which
+were not kept. Its findings and what became of each are below. Figures are
+extracted core, no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 37
+     - A mode change moves OUT by 13.0 to 20.9 mV and the far end by
+       11.3 to 17.5 mV at tt, ss_cold and ff_hot, with RDY high, and the
+       datasheet source still said 6 mV.
+     - high
+     - The datasheet states the figures and the rows stand open in
+       signoff/pending (finding 30). Not done: taking LP only at the wake,
+       or holding RDY low through a change, which the plan does not ask
+       for.
+     - mode bench, rows mode_to_*, every corner
+   * - 38
+     - With the landed core, DARK makes most of the move into the
+       low-power mode: joining SENSE (0.150 V) to the warm-up tap (0.587 V)
+       lifts NLOAD to 0.764 V and OUT by 12.6 mV within 4 ns, and the
+       warm-up divider's 19 uA then lands on OUT. EN_WARM's fall adds only
+       3.9 mV. The planted fault seq_dark_skipped describes a tie that
+       DARK does not close in this core.
+     - high
+     - Open. Proposed: with this core, drop EN_NIC and EN_WARM on one
+       edge, or keep the warm-up foot closed in RUN (not simulated). The
+       fault's description holds for the sequencer, whose bench catches
+       it.
+     - mode bench
+   * - 39
+     - Into the cancellation mode NLOAD sags to 0.27 V (0.22 V at ss_cold)
+       at EN_WARM and recovers abruptly 180 ns (290 ns) later, kicking OUT
+       by 13.0 mV (16.4 mV), 110 ns before EN_NIC at ss_cold.
+     - medium
+     - Open, with finding 30. Proposed: a longer WARM until the self-timed
+       start lands, and a row on NLOAD's recovery against WARM's length.
+     - mode bench; make mismatch at ss_cold
+   * - 40
+     - The mode bench stays about 1.7 us in the low-power mode, while SENSE
+       needs about 10 us to float up to OUT, so the first WARM kick seen at
+       tt is 10.2 mV against 12.5 mV after a long stay. The rows' worst
+       figures do not change.
+     - low
+     - Open. A longer stay costs about 10 us of simulation a corner.
+     - mode bench
+   * - 41
+     - MN10 closing kicks MN4's gate from 0.775 V to 0.857 V at tt, and
+       NB_NIC is still 50 mV low at MAIN entry; no bench measures IB_NIC at
+       EN_WARM (bias_start holds EN_WARM low). The wake holds at tt
+       (0.938 us, step after EN_NIC 0.81 mV) and, in the sign-off run, at
+       every corner.
+     - medium
+     - Open. Proposed: a settling measure of IB_NIC after EN_WARM at every
+       corner.
+     - whole bench (wake and nic_start rows)
+   * - 42
+     - The model adds no step at a mode change, and counts DARK as
+       cancelling although EN_NIC is low there; its low-power settling and
+       wake errors are printed but judged by no row.
+     - medium
+     - Open. The datasheet says that the model leaves the change's move
+       out.
+     - model and model_wake benches
+   * - 43
+     - Finding 21 is half answered: the cancellation mode keeps the landed
+       Miller capacitor, so ugb_stretch stays at 7.37 MHz at ss_cold.
+     - medium
+     - Left for the revision with the smaller Miller capacitor; ugb_stretch
+       stays in signoff/pending.
+     - loop bench, row ugb_stretch
+   * - 44
+     - The low-power rows are the project's own; idd_lp's 0.40 mA is the
+       plan's target, and the specification's 1.6 mA row applies in both
+       modes.
+     - low
+     - The datasheet and README call them the project's own rows.
+     - rows *_lp
+   * - 45
+     - mode_rdy reads a state output that DARK, RUN_LP and WARM all hold
+       high, so it says little about the output, and the mismatch rows of
+       the excursions carry no check that each sample made its change.
+     - low
+     - Open. Proposed: a row on the far end's error while RDY is high, and
+       the change times judged per sample.
+     - mode bench; make mismatch
+   * - 46
+     - PD raised 75 ns into WARM: OUT falls 18.8 mV in 4 ns and about
+       35 mV over the 300 ns window of pd_entry (24.5 mV from RUN), under
+       60 mV; no bench covers PD during a change.
+     - low
+     - Open. Proposed: PD during WARM and DARK in the rewake or mode bench.
+     - none yet
+
+The reviewer also checked, and found sound: the state table against the
+plan, with LP sampled as BIAS passes to MAIN and EN_WARM four cycles ahead
+of EN_NIC on both paths (0.727 us from LP to EN_NIC, 0.427 us from LP to
+EN_WARM's fall); the hold of every state and counter flop while idle is set,
+by reading, so that a runt edge moves only the synchroniser and idle; the
+reset and PD paths of the clock gate and of LP; the dark state's current
+(nothing left on, 0.365 mA at tt, 19 uA saved by the IB_NIC switch); and
+the low-power wake (0.826 / 0.960 / 0.811 us at tt / ss_cold / ff_hot).

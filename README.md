@@ -8,13 +8,22 @@ margin at a crossover of 6 MHz or more. A beta-multiplier reference biases both
 amplifiers, and a SystemVerilog sequencer wakes the bias, the main loop and the
 converter in turn after the power-down pin is released.
 
+A pin LP selects one of two modes. With LP low (cancellation mode) the
+converter runs as above. With LP high (low-power mode) it is dark and its
+bias current is cut, so the main loop alone drives the line at about a
+third of the supply current. LP may change at any time; a change while awake
+goes through the sequencer's states DARK or WARM. In this revision a change
+while awake moves the line by 12 mV to 21 mV, against the 6 mV that would
+keep it inside the 1% band, so those four rows are open (section 5).
+
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
 The macro is shown below. FB, NOUT and NLOAD are pins of `ald_core` only, so
 that a testbench can break either loop. The macro joins FB to OUT and NOUT to
-NLOAD.
+NLOAD. EN_WARM enables the converter core (on the pin that was EN_MAIN) and
+IB_NIC, and EN_NIC releases the join of its sense node to the warm-up tap.
 
 ```
              +------------------------------- line_driver -------------------------------+
@@ -27,8 +36,8 @@ NLOAD.
              |                                                                              |
              |   bias_core  IB_MAIN (10 uA) -> main_amp, IB_NIC (20 uA) -> nic_core         |
              |   supply_good  VDD_LOW until VDD passes its trip -> seq_power                |
-  PD, CLK >--|-> seq_power  clock gate, header, clamps -> seq on its switched rail          |
-             |              EN_BIAS, EN_MAIN, EN_NIC to the blocks -------------------------|--> RDY
+  PD, CLK, >-|-> seq_power  clock gate, header, clamps -> seq on its switched rail          |
+  LP         |              EN_BIAS, EN_MAIN, EN_WARM, EN_NIC to the blocks ----------------|--> RDY
              +------------------------------------------------------------------------------+
 ```
 
