@@ -490,7 +490,9 @@ of this revision.
        the tie holds NLOAD at OUT. IB_NIC is cut in bias_core by MN10 on
        EN_WARM, with MN4's gate fed from NB through RNB (about 1 Mohm), so
        that the switch's charge does not kick IB_MAIN. Low-power supply
-       current @IDD_LP@ mA; crossover @UGB_LP@ MHz; margin @PM_LP@ deg. The
+       current 0.365 mA at tt (0.244 / 0.366 / 0.587 mA at the other corners);
+       crossover 9.13 / 6.94 / 7.46 / 11.77 MHz; margin 69.9 / 75.1 / 72.9 /
+       63.9 deg (signoff run of line_driver.toml). The
        cancellation mode's smaller Miller capacitor, which the plan gives
        the stretch crossover, is left for a later revision, so row
        ugb_stretch stays open.

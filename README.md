@@ -68,18 +68,18 @@ every one of the four corners.
 | net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.14 pF | ff_hot | tt 8.79, ss_cold 8.81, ss_hot 8.93 pF | extracted core |
 | cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.25 pF | ff_hot | 40 samples from 8.25 to 11.16 pF | extracted core |
 | settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 112.6 ns | ss_cold | tt 74.4, ss_hot 99.3, ff_hot 43.8 ns | extracted core |
-| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.163 us | ss_cold | tt 0.952, ss_hot 0.950, ff_hot 0.865 us | extracted core |
-| wake_mismatch: 10 samples a corner | at most 2 us | 1.184 us | | 40 samples from 0.819 us | extracted core |
+| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.148 us | ss_cold | tt 0.938, ss_hot 0.942, ff_hot 0.852 us | extracted core |
+| wake_mismatch: 10 samples a corner | at most 2 us | 1.24 us | ss_hot | 40 samples from 0.813 us | extracted core |
 | function_tt: far-end error after wake, tt | at most 6 mV | 0.036 mV | tt | | extracted core |
 | function: far-end error after wake | at most 6 mV | 0.258 mV | ff_hot | tt 0.036, ss_cold 0.106, ss_hot 0.002 mV | extracted core |
-| ipd: power-down current at 125 C | at most 1 uA | 0.103 uA | ff_hot | tt 0.024, ss_cold 0.0087, ss_hot 0.0087 uA | extracted core |
+| ipd: power-down current at 125 C, LP low | at most 1 uA | 0.106 uA | ff_hot | tt 0.024, ss_cold 0.0087, ss_hot 0.0087 uA | extracted core |
 | idd: supply current, awake, at typical | at most 1.6 mA | 1.05 mA | tt | judged at tt only | extracted core |
-| bias_start: bias start-up to within 5% | at most 500 ns | 102.8 ns | ss_hot | tt 88.0, ss_cold 101.3, ff_hot 79.1 ns | extracted core |
-| offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.35 mV | ss_cold | tt 1.31, ss_hot 1.28, ff_hot 1.26 mV | extracted core |
+| bias_start: bias start-up to within 5% | at most 500 ns | 309 ns | ss_cold | tt 255, ss_hot 286, ff_hot 207 ns | extracted core |
+| offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.71 mV | ss_cold | tt 1.66, ss_hot 1.62, ff_hot 1.59 mV | extracted core |
 | model_settle: model settling against transistors | at most 15% | 8.24% | ss_hot | tt 4.79, ss_cold 2.55, ff_hot 3.52% | model against extracted core |
 | seq_bench: sequencer bench failures | 0 | 0 | RTL, and RTL around the model | | Icarus and Verilator |
-| seq_setup: setup slack, 5% derate | at least 0 | 4.98 ns | fast Liberty | 4.99 ns at slow | routed netlist, the one simulated |
-| seq_hold: hold slack, 5% derate | at least 0 | 0.156 ns | fast Liberty | 0.644 ns at slow | routed netlist, the one simulated |
+| seq_setup: setup slack, 5% derate | at least 0 | 4.29 ns | slow Liberty | the lp input under its 5 ns bound | routed netlist, the one simulated |
+| seq_hold: hold slack, 5% derate | at least 0 | 0.147 ns | fast Liberty | | routed netlist, the one simulated |
 | seq_route: routing violations | 0 | 0 | | | routed layout |
 
 The project's own rows, kept in `signoff/line_driver.toml`, are judged by
@@ -93,39 +93,63 @@ line left floating at 0.6 V or with its far end held until about 25 ns
 before EN_MAIN. The ramp bench (`tb/ramp.spice`) ramps VDD from 0 V to the
 corner's supply in 10 us with PD held low, so at ss_cold the ramp stops at
 exactly 1.62 V. A re-wake figure is the largest excursion either way from
-the settled value, and a ramp figure the peak above it. All figures come
-with the converter core extracted.
+the settled value, and a ramp figure the peak above it. The rows ending in
+_lp run the loop, settle and pd benches with `lp = 1` and the mode bench
+(`tb/mode.spice`), which wakes the macro with LP high, lowers LP at 2.5 us
+and raises it again at 5 us; a mode-change figure is the largest excursion
+from the value at the LP edge. These are the project's own rows: they take
+the specification's limits, except idd_lp, whose 0.40 mA is the plan's
+target for the low-power mode. Figures in bold are missed; those four rows
+stand open in `signoff/pending` (section 5). All figures come with the
+converter core extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| pd_entry_out: step on OUT at PD entry (mV) | at most 60 | 24.5 | 25.5 | 30.8 | 26.5 |
-| pd_entry_far: step at the far end at PD entry (mV) | at most 60 | 24.4 | 25.5 | 30.8 | 26.5 |
-| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 3.8 | 2.8 | 4.1 | 26.1 |
-| wake_over_far: overshoot at the far end, wake from 0 V (mV) | at most 60 | 3.7 | 2.8 | 4.1 | 25.1 |
-| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 42.3 | 39.4 | 49.8 | 49.9 |
-| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 29.0 | 29.7 | 37.2 | 36.3 |
-| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 40.7 | 38.1 | 48.1 | 48.4 |
-| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 27.8 | 28.7 | 35.4 | 34.1 |
-| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 17.3 | 27.7 | 23.3 | 24.0 |
-| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 16.7 | 26.9 | 22.7 | 22.6 |
-| long_pd_float_out: OUT, long power-down, line floating (mV) | at most 60 | 46.9 | 44.0 | 48.5 | 47.2 |
-| long_pd_float_far: far end, the same (mV) | at most 60 | 45.4 | 43.6 | 47.3 | 45.2 |
-| long_pd_held_out: OUT, long power-down, line held (mV) | at most 60 | 46.9 | 44.0 | 48.5 | 47.1 |
-| long_pd_held_far: far end, the same (mV) | at most 60 | 45.4 | 43.5 | 47.3 | 45.1 |
-| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 3.2 | 1.9 | 7.3 | 9.3 |
-| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.80 | 1.22 | 0.61 | 0.82 |
+| pd_entry_out: step on OUT at PD entry (mV) | at most 60 | 24.6 | 25.5 | 30.4 | 26.6 |
+| pd_entry_far: step at the far end at PD entry (mV) | at most 60 | 24.5 | 25.5 | 30.4 | 26.6 |
+| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 3.7 | 2.9 | 4.2 | 24.6 |
+| wake_over_far: overshoot at the far end, wake from 0 V (mV) | at most 60 | 3.6 | 2.9 | 4.2 | 23.6 |
+| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 37.9 | 31.8 | 45.9 | 46.1 |
+| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 27.7 | 27.6 | 36.2 | 36.3 |
+| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 36.9 | 30.9 | 44.7 | 45.0 |
+| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 26.6 | 26.7 | 34.2 | 34.2 |
+| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 16.7 | 29.3 | 22.6 | 23.7 |
+| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 16.1 | 28.5 | 22.0 | 21.8 |
+| long_pd_float_out: OUT, long power-down, line floating (mV) | at most 60 | 46.8 | 45.4 | 48.3 | 47.1 |
+| long_pd_float_far: far end, the same (mV) | at most 60 | 45.3 | 45.0 | 47.1 | 45.0 |
+| long_pd_held_out: OUT, long power-down, line held (mV) | at most 60 | 46.8 | 45.4 | 48.3 | 47.0 |
+| long_pd_held_far: far end, the same (mV) | at most 60 | 45.3 | 44.9 | 47.1 | 44.9 |
+| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 5.7 | 8.3 | 11.6 | 11.7 |
+| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.81 | 1.20 | 0.63 | 0.83 |
 | ugb_low_ref: crossover, VREF at 0.4 V (MHz) | at least 6 | 9.83 | 7.71 | 7.96 | 9.75 |
 | pm_low_ref: main-loop margin, VREF at 0.4 V (deg) | at least 55 | 79.0 | 84.6 | 82.8 | 77.4 |
-| nic_pm_low_ref: converter loop margin, VREF at 0.4 V (deg) | at least 45 | 63.2 | 62.9 | 69.4 | 67.5 |
+| nic_pm_low_ref: converter loop margin, VREF at 0.4 V (deg) | at least 45 | 63.2 | 62.9 | 69.3 | 67.5 |
 | cancel_low_ref: cancellation, OUT at 0.4 V (pF) | 7 to 13 | 9.71 | 11.04 | 10.64 | 7.88 |
-| net_load_low_ref: lowest net load, OUT at 0.4 V (pF) | at least 2 | 8.76 | 8.83 | 9.23 | 7.35 |
+| net_load_low_ref: lowest net load, OUT at 0.4 V (pF) | at least 2 | 8.77 | 8.83 | 9.23 | 7.36 |
 | trip_rise: supply-good rising trip (V) | at most 1.58 | 1.429 | 1.465 | 1.379 | 1.348 |
 | trip_rise_good_*: the same, each corner's own floor (V) | at least 1.10 / 1.25 / 1.30 / 1.30 | 1.429 | 1.465 | 1.379 | 1.348 |
 | trip_rise_mismatch: mean plus 3 sigma, 10 samples a corner (V) | at most 1.58 | | 1.489 (worst) | | |
 | supply_good_idd: detector current, awake (uA) | at most 2 | 1.19 | 0.96 | 0.89 | 1.67 |
-| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 4.1 | 2.8 | 4.3 | 22.0 |
-| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.8 | 4.3 | 21.3 |
-| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.570 | 0.464 | 0.575 | 0.655 |
+| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.9 | 4.4 | 21.1 |
+| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.9 | 4.4 | 20.4 |
+| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.582 | 0.478 | 0.582 | 0.666 |
+| ugb_lp: crossover, LP high (MHz) | at least 6 | 9.13 | 6.94 | 7.46 | 11.77 |
+| pm_lp: main-loop margin, LP high (deg) | at least 55 | 69.9 | 75.1 | 72.9 | 63.9 |
+| ugb_lp_low_ref: crossover, LP high, VREF at 0.4 V (MHz) | at least 6 | 9.19 | 7.23 | 7.38 | 9.19 |
+| pm_lp_low_ref: margin, LP high, VREF at 0.4 V (deg) | at least 55 | 70.1 | 75.2 | 73.5 | 71.2 |
+| settle_lp: 1% settling, LP high (ns) | at most 400 | 81.2 | 85.8 | 67.3 | 69.2 |
+| wake_lp: wake with LP high, mode bench (us) | at most 2 | 0.826 | 0.960 | 0.830 | 0.811 |
+| function_lp: far-end error after the wake, LP high (mV) | at most 6 | 0.035 | 0.106 | 0.001 | 0.252 |
+| idd_lp: supply current, LP high (mA) | at most 0.40 at tt | 0.365 | 0.244 | 0.366 | 0.587 |
+| ipd_lp: power-down current at 125 C, LP high (uA) | at most 1 | 0.024 | 0.0087 | 0.0087 | 0.108 |
+| offset_lp: offset sigma, LP high, 30 samples a corner, stretch (mV) | at most 3 | 1.66 | 1.71 | 1.62 | 1.59 |
+| mode_to_run_out: OUT, LP falling (mV) | at most 6 | **13.8** | **18.2** | **12.3** | **13.0** |
+| mode_to_run_far: far end, LP falling (mV) | at most 6 | **11.8** | **15.6** | **11.5** | **11.3** |
+| mode_to_lp_out: OUT, LP rising (mV) | at most 6 | **19.4** | **20.9** | **18.9** | **19.3** |
+| mode_to_lp_far: far end, LP rising (mV) | at most 6 | **13.8** | **17.5** | **15.3** | **12.1** |
+| mode_rdy: lowest RDY through both changes, share of VDD | at least 0.9 | 1.00 | 1.00 | 1.00 | 1.00 |
+| mode_to_run_time: LP falling to EN_NIC rising (us) | at most 1 | 0.727 | 0.728 | 0.727 | 0.726 |
+| mode_to_lp_time: LP rising to EN_WARM falling (us) | at most 1 | 0.427 | 0.427 | 0.427 | 0.426 |
 
 Each corner's floor of the supply-good trip is the lowest supply at which
 the whole and rewake benches met every row at that corner, found by running
@@ -320,6 +344,28 @@ Its equations hold no delay for the sequencer's rail start or for the main
 amplifier's preset, and how much each of them adds was not analysed. The
 wake error is printed, and no row judges it.
 
+With LP, the model runs both modes: the loop takes the cancelling
+parameters from EN_NIC's rise to EN_WARM's fall and the dark ones otherwise,
+both fitted at each corner from the loop and settle decks run with `lp = 0`
+and `lp = 1`, and its sequencer is the RTL with the clock gate of
+seq_power. The model bench now prints the settling errors only (row
+model_settle judges the cancellation mode), and a separate bench,
+model_wake, runs the whole deck in both modes for the wake errors; it is
+judged by no row, so `signoff run` leaves it out and `make datasheet` runs
+it. The low-power settling errors from the sign-off run are below.
+
+| Figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| Settling with LP high, model (ns) | 54.7 | 90.3 | 70.9 | 66.7 |
+| Settling with LP high, transistors (ns) | 81.2 | 85.8 | 67.3 | 69.2 |
+| Settling error with LP high, judged by no row | 32.7% | 5.19% | 5.39% | 3.58% |
+
+At tt the transistors' far end overshoots by 2.65 mV with LP high, just
+past the 2 mV band, and settles late, while the model's overshoot of
+1.88 mV stays inside it; the 32.7% is that difference
+(`doc/design_failures.rst`, section 1.4). The model moves the line by
+nothing at a mode change, where the circuit moves it by 12 mV to 21 mV.
+
 The planted fault `main_zero_resistor_narrow` draws the main amplifier's
 Miller zero resistor 0.35 um wide instead of 1 um. The zero moves near the
 crossover and leaves a slow settling tail that no two-pole loop describes,
@@ -340,9 +386,22 @@ reads parasitics extracted with the kit's maximum rules, and the fast corner
 temperature term, so wire resistance is not scaled to -40 C. The simulated
 subcircuit carries no wire parasitics.
 
+The sequencer follows the state table of section 9 of the datasheet, with
+the states DARK, RUN_LP and WARM and the enable EN_WARM. LP passes two
+flops and is sampled once as BIAS passes to MAIN. The clock gate in
+seq_power is opened by a difference between LP and the run state's mode
+(LP xnor EN_WARM) and closed only by the registered flop idle, and while
+idle is set every state and counter flop holds, so an edge that LP alone
+let through can move only the synchroniser and idle (design review,
+finding 32). The routed sequencer has 87 cells and 13 flops, against 31
+and 8 before, and its rail header is 12 um wide, against 8 um, to hold the
+rail's droop at a clock edge to 0.17 V.
+
 The seq_bench command runs the sequencer's self-checking benches in Icarus
-and Verilator: the bench of the RTL alone, the reset test in Icarus, which
-fails on any unknown output, random flop values at eight seeds, and
+and Verilator: the bench of the RTL alone (both modes, a change each way,
+LP toggled at every wake edge, PD during a change, LP pulses shorter than a
+period and ending within 2 ns of an edge), the reset test in Icarus, which
+fails on any unknown output, random flop values at sixteen seeds, and
 `tb/seq/seq_model_tb.sv`, in which `rtl/seq.sv` wakes the real-number model.
 That bench checks the enable order, RDY rising only after the model's far end
 is within 1% of 0.6 V, the wake time against 2 us, PD asserted in each wake
@@ -440,19 +499,28 @@ and is not a sign-off. The rows and corners come from
 `signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
 are kept equal to the locked copies and never edited here.
 
-On this revision `signoff run signoff/line_driver.toml` gave SIGNOFF PASS
-with 50 of 50 rows and 5 of 5 planted faults passed, and `signoff run
-signoff/nic_core.toml` gave SIGNOFF PASS. The open-item list
-`signoff/pending` holds no row that the sign-off judges; it lists two
-figures of this project that are not met, the stretch bandwidth
-(ugb_stretch, 7.37 MHz at ss_cold against 10 MHz, a stretch row that is
-printed and gates nothing) and the model's 5% settling goal
-(model_settle_goal, section 2.4), under keys of the project's own. The
-`--release` runs of both configurations were made on the previous revision,
-where both ended in SIGNOFF PASS, and were not repeated on this one.
+On this revision `signoff run signoff/line_driver.toml` gave SIGNOFF OPEN:
+62 of 66 rows passed, and the four mode-change excursion rows
+(mode_to_run_out, mode_to_run_far, mode_to_lp_out, mode_to_lp_far) failed
+and stand in `signoff/pending` with their figures. This is not a sign-off.
+@FAULTS@ `signoff run signoff/nic_core.toml` gave @NICCORE@. The open-item
+list also keeps figures of this project that are not met under keys of its
+own: the stretch bandwidth (ugb_stretch, 7.37 MHz at ss_cold against
+10 MHz, a stretch row that is printed and gates nothing), the model's 5%
+settling goal (model_settle_goal, section 2.4), and the misses of `make
+crossings` and `make mismatch` (section 2.3).
+
+`signoff run --release` was run on both configurations of this revision.
+@RELEASE@
 
 ## 5. Limitations of this revision
 
+- A mode change while awake moves OUT by 12.3 mV to 20.9 mV and the far end by 11.3 mV to 17.5 mV, against 6 mV, at every corner, with RDY high. The converter core is the landed one: EN_WARM opens its tie, closes its feet and starts its amplifier at once, and its fall undoes them at once; entering the low-power mode, most of the move comes at DARK, when the sense node rejoins the warm-up tap and the warm-up divider is switched back onto OUT. A core with a self-timed start and stop was built and drawn but failed rows once extracted (`doc/design_failures.rst`, section 1.10), so it is not in this revision. The four rows stand in `signoff/pending`.
+- The cancellation mode keeps the landed Miller capacitor, so its crossover is unchanged and ugb_stretch stays open; the smaller capacitor of the plan is left for a later revision.
+- The independent reading of this change (`doc/design_review.rst`, section 8) left open: the move at DARK (finding 38), NLOAD's late recovery in WARM at ss_cold (39), the short stay in the low-power mode in the mode bench (40), no measure of IB_NIC's settling after EN_WARM (41), the model's lack of a step at a mode change (42), a weak mode_rdy row and no per-sample check that a mismatch sample made its change (45), and PD during a change, which no bench covers (46).
+- IB_NIC is cut by MN10 in bias_core, and MN4's gate takes NB through RNB, about 1 Mohm, so that the switch does not kick IB_MAIN. The bias start measured by bias_start (IB_MAIN to within 5%) rose from 79 ns to 103 ns over the corners to 207 ns to 309 ns, within its 500 ns limit; the cause within the bias core was not traced.
+- The offset sigma rose from 1.26 mV to 1.35 mV over the corners to 1.59 mV to 1.71 mV (30 fixed-seed samples a corner). The sequencer's netlist grew by about 1700 devices ahead of the analog blocks in the netlist, which changes the draws of the samples; whether the circuit or the draws moved it was not separated.
+- The sequencer netlist, three times its former size, makes every bench of the whole macro about 2.5 times slower in CPU; the sign-off runs with KLU, which takes back about 40%.
 - Only the converter core is drawn. The bias, the main amplifier, the supply-good detector, the sequencer's power switch and the sequencer are simulated from their schematics, and the sequencer without its wire parasitics. The detector's 3 Mohm divider and 2.8 Mohm load of res_high_po are not drawn.
 - A wake after a long power-down still moves the line by 44.0 mV to 48.5 mV, about 12 mV inside the 60 mV rows. What remains is the sag of NLOAD after EN_MAIN and the footer's kick at EN_MAIN (finding 17), which were not changed.
 - The limit of 30 mV on long_pd_preset leaves room for the mismatch between the replica and M6, which no run has drawn.
