@@ -562,6 +562,20 @@ also runs the whole bench, and `make seq` runs the OpenROAD flow, which took
 | supply_good (new) | 1.5, 8.3 with its 10 samples | soft_start (new, datasheet only) | 129.0 |
 | ramp_slow (new, tt, outside CI) | 872.0 | | |
 
+On this revision the benches of the whole macro slowed with the larger
+sequencer netlist. At ss_cold, `signoff sim ... whole --corner ss_cold
+--samples 0 -j 1` took 62 s of CPU on the previous revision's netlists and
+174 s on this one with Sparse 1.3, both run side by side on the shared
+machine; the same bench with the previous sequencer netlist replaced by this
+one in a scratch copy took 156 s. With KLU, which the sign-off now uses,
+the whole bench took 97 s against 157 s with Sparse 1.3, with the same
+figures to 0.5 uV, in a scratch copy whose sequencer was reduced to 64 cells
+and which was not kept. The new mode bench
+took 237 s of CPU at ss_cold with KLU, run beside the sign-off run. The
+model bench took 21.8 s and the new model_wake bench 348 s with Sparse 1.3,
+before the change of solver. The other figures of the table were not
+measured again.
+
 The pd bench now also runs a second transient with VDD at 0 V. On this
 revision `signoff run signoff/line_driver.toml -j 4` took 1426 s for its
 rows and 591 s for its five planted faults, on a machine shared with other
