@@ -462,6 +462,43 @@ so it holds the sequencer's reset and the enable clamps. Its trips and
 current are in the tables above. The detector adds 0.1 us to 0.2 us to the
 wake from PD release (row wake, 0.846 / 0.956 / 0.849 / 0.762 us before).
 
+### 2.7 The low-power mode and the mode changes
+
+With LP high the sequencer leaves EN_WARM and EN_NIC low, so the converter
+core is dark as it is before EN_MAIN in a wake: its amplifier, dividers and
+ratio foot are off and its tie holds NLOAD at OUT. EN_WARM also opens MN10
+in bias_core, which cuts IB_NIC, and MN4's gate takes NB through RNB so
+that the switch does not kick IB_MAIN. The macro then draws 0.365 mA at tt
+(0.384 mA with IB_NIC flowing on, as measured in the mode bench on the
+first build of this revision), and the main loop meets the specification's
+limits alone at every corner (rows *_lp in the tables above).
+
+FOM_L, the crossover times the nominal 20 pF divided by the supply current,
+is given per mode in the datasheet. At tt it is 9.76 MHz x 20 pF / 1.05 mA
+= 186 MHz pF/mA with the converter cancelling and 9.13 MHz x 20 pF /
+0.365 mA = 500 MHz pF/mA with LP high (signoff run of this revision).
+
+A change of LP while awake goes through DARK (one cycle) into RUN_LP, or
+through WARM (four cycles) into RUN, with RDY held high. With the landed
+converter core the change moves the line by more than the 1% band, as the
+review of the modes plan had estimated (finding 30). The figures below come
+from the mode bench in the sign-off run, in mV.
+
+| Change | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| LP falling, OUT | 13.8 | 18.2 | 12.3 | 13.0 |
+| LP falling, far end | 11.8 | 15.6 | 11.5 | 11.3 |
+| LP rising, OUT | 19.4 | 20.9 | 18.9 | 19.3 |
+| LP rising, far end | 13.8 | 17.5 | 15.3 | 12.1 |
+
+A converter core that starts and stops behind its tie was built, drawn and
+signed off alone: on its schematic it held the changes to 3.1 mV to 4.7 mV
+at tt, ss_hot and ff_hot and 6.3 mV to 6.4 mV at ss_cold, but drawn it
+grew to 234330 um2 and, extracted, moved OUT by up to 50.5 mV and failed
+nic_start, the re-wakes and the long power-down. It is not in this
+revision; `doc/design_failures.rst` (section 1.10) keeps its failures, and
+the four rows stay open.
+
 ## 3. Use
 
 The project needs these tools on PATH: ngspice, xschem, Yosys, Icarus Verilog,
