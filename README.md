@@ -469,7 +469,7 @@ core is dark as it is before EN_MAIN in a wake: its amplifier, dividers and
 ratio foot are off and its tie holds NLOAD at OUT. EN_WARM also opens MN10
 in bias_core, which cuts IB_NIC, and MN4's gate takes NB through RNB so
 that the switch does not kick IB_MAIN. The macro then draws 0.365 mA at tt
-(0.384 mA with IB_NIC flowing on, as measured in the mode bench on the
+(0.386 mA with IB_NIC flowing on, as measured in the mode bench on the
 first build of this revision), and the main loop meets the specification's
 limits alone at every corner (rows *_lp in the tables above).
 
