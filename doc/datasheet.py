@@ -132,6 +132,18 @@ def row_values(path, row):
     return found
 
 
+def simulated(done):
+    """Whether signoff sim ran every bench to its figures. It also exits with 1
+    when a row is missed, which the datasheet reports as a figure, but never
+    when a run gave no value."""
+    if done.returncode == 0:
+        return True
+    text = done.stdout + done.stderr
+    missed = re.findall(r"(?m)^row \S+, missed\b", text)
+    broken = re.search(r"(?m)^row \S+, not measured|^SIGNOFF ERROR|Traceback", text)
+    return done.returncode == 1 and bool(missed) and not broken
+
+
 def simulate_extra(benches, folder, *at):
     folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), *benches, "--corner", ",".join(CORNERS),
@@ -142,7 +154,7 @@ def simulate_extra(benches, folder, *at):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = folder.parent / f"{folder.name}.log"
     log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if not simulated(done):
         fail(f"signoff sim failed (see {log})")
 
 

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from datasheet import figures
+from datasheet import figures, simulated
 
 try:
     import matplotlib
@@ -63,7 +63,7 @@ def simulate(config, benches, corners, folder, at=None):
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{folder.name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
+    if not simulated(done):
         sys.exit(f"datasheet_plots: signoff sim failed in {folder} (see {OUT / folder.name}.log)")
 
 

@@ -171,11 +171,14 @@ The listed cases below are printed by the same run and judged by no row.
 | Back-drive from a held line into VDD at 0 V, 125 C (uA) | 74.7 | 65.0 | 65.0 | 85.7 | pd |
 | Converter core alone, cancelled capacitance (pF) | 9.77 | 11.11 | 10.93 | 8.33 | nic_alone, `signoff run signoff/nic_core.toml` |
 
-The same run gives SIGNOFF PASS with its five planted faults caught:
+The same run gives SIGNOFF OPEN, with the four mode-change rows failed and
+listed in `signoff/pending`, and its six planted faults caught:
 `main_miller_halved` (row pm), `main_preset_replica_wide` (row
 long_pd_preset), `main_zero_resistor_narrow` (row model_settle, section
-2.4), `seq_short_state` (row seq_bench) and `supply_good_sense_short` (row
-trip_rise_good_ss_hot).
+2.4), `seq_short_state` and `seq_dark_skipped` (row seq_bench), and
+`supply_good_sense_short` (row trip_rise_good_ss_hot). `seq_dark_skipped`
+takes the sequencer from RUN straight to RUN_LP, so that EN_WARM falls with
+EN_NIC.
 
 ### 2.1 Repairs of the power-down and wake transients
 
@@ -540,15 +543,19 @@ On this revision `signoff run signoff/line_driver.toml` gave SIGNOFF OPEN:
 62 of 66 rows passed, and the four mode-change excursion rows
 (mode_to_run_out, mode_to_run_far, mode_to_lp_out, mode_to_lp_far) failed
 and stand in `signoff/pending` with their figures. This is not a sign-off.
-@FAULTS@ `signoff run signoff/nic_core.toml` gave @NICCORE@. The open-item
+Its six planted faults were caught (section 2). `signoff run signoff/nic_core.toml` gave SIGNOFF PASS on the unchanged
+converter core. The open-item
 list also keeps figures of this project that are not met under keys of its
 own: the stretch bandwidth (ugb_stretch, 7.37 MHz at ss_cold against
 10 MHz, a stretch row that is printed and gates nothing), the model's 5%
 settling goal (model_settle_goal, section 2.4), and the misses of `make
 crossings` and `make mismatch` (section 2.3).
 
-`signoff run --release` was run on both configurations of this revision.
-@RELEASE@
+`signoff run signoff/nic_core.toml --release` gave SIGNOFF PASS on this
+revision. `signoff run signoff/line_driver.toml --release` was not run on
+this revision, for lack of time (the configuration takes about 40 minutes on
+this machine while other runs share it); with four rows failed and open it
+cannot release.
 
 ## 5. Limitations of this revision
 
