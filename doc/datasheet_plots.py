@@ -277,7 +277,7 @@ def main():
     simulate(config, ["loop"], ["tt"], typical_lp, at="lp=1")
     temperature = OUT / "temperature"
     corners = [temperature_corner(temp) for temp in TEMPERATURES]
-    simulate(temperature_config(config), ["pd"], corners, temperature, at="lp=0,1")
+    simulate(temperature_config(config), ["pd"], corners, temperature)
 
     used = []
     runs = {bench: Run(typical, bench, "tt") for bench in TYPICAL_BENCHES}
@@ -286,8 +286,8 @@ def main():
     plot_step(runs["settle"], used)
     plot_wake(runs["whole"], used)
     plot_mode(runs["mode"], used)
-    plot_power_down([(f"LP {mode[0]}", [(temp, Run(temperature, "pd", f"{temperature_corner(temp)}_lp_{mode}"))
-                                        for temp in TEMPERATURES]) for mode in ("0.0", "1.0")], used)
+    plot_power_down([("LP low", [(temp, Run(temperature, "pd", temperature_corner(temp)))
+                                 for temp in TEMPERATURES])], used)
     write_figures(used)
 
 
