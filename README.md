@@ -262,54 +262,54 @@ binding 6 MHz holds with 0.79 MHz to spare. The offset sigma under mismatch (30 
 corner) is a row of the sign-off run itself, in the table above.
 
 `make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
-offset, whole, pd, rewake, long_pd, supply_good and ramp benches at the
+offset, whole, pd, rewake, long_pd, supply_good, ramp and mode benches at the
 crossings of the specification's ranges that CI does not run, with the
 converter core extracted and no mismatch. They are ff at 1.98 V and -40 C
 (ff_cold), ff at 1.62 V and 125 C (ff_hot_low), both with low resistors and
 capacitors, and ss transistors with low resistors and capacitors at 1.62 V,
-cold and hot (ss_low_cold, ss_low_hot). It was run on this revision, on the
-final netlists; its rows drawn to named corners are left out, and the loop
-benches at VREF = 0.6 V were run once more with `signoff sim ... --at
-vref_dc=0.6`, because the crossing run keeps only the rows at 0.4 V.
+cold and hot (ss_low_cold, ss_low_hot). Its configuration joins those
+corners with the project's own rows, less the rows drawn to named corners,
+so the table below gives the own rows; it was run on this revision
+(`make crossings SIM_JOBS=4`).
 
 | Figure | ff_cold | ff_hot_low | ss_low_cold | ss_low_hot |
 |---|---|---|---|---|
-| Unity-gain bandwidth (MHz) | 12.60 | 11.85 | 12.28 | 13.10 |
-| Main-loop phase margin (deg) | 75.1 | 72.0 | 75.9 | 72.6 |
-| Converter loop phase margin (deg) | 57.1 | 63.1 | 52.1 | 56.9 |
-| Cancelled capacitance (pF) | 8.57 | 8.29 | 8.70 | 8.58 |
-| Lowest net load (pF) | 7.03 | 7.62 | 7.03 | 6.79 |
 | Crossover at VREF = 0.4 V (MHz) | 12.73 | 9.41 | 12.84 | 12.67 |
 | Converter loop margin at VREF = 0.4 V (deg) | 58.5 | 67.4 | 52.5 | 60.9 |
-| 1% settling, rising step (ns) | 51.3 | 46.4 | 53.8 | 43.7 |
-| Bias start-up (ns) | 75.3 | 82.2 | 87.1 | 84.6 |
-| Offset, no mismatch (mV) | 0.133 | 0.006 | 0.252 | 0.103 |
-| Wake (us) | 0.939 | 0.870 | 1.037 | 0.968 |
-| Far-end error after wake (mV) | 0.048 | 0.179 | 0.071 | 0.079 |
-| Supply current (mA) | 1.10 | 1.55 | 1.05 | 1.69 |
-| Power-down current (uA) | 0.0012 | 0.090 | 0.0005 | 0.0086 |
-| Step on OUT after EN_NIC (mV) | 0.88 | 0.62 | 1.22 | 0.65 |
-| Step on OUT at PD entry (mV) | 20.5 | 29.0 | 35.6 | 38.1 |
-| Overshoot on OUT, fresh wake (mV) | 5.5 | 23.8 | 3.6 | 12.5 |
-| OUT, re-wake after 300 ns (mV) | 37.8 | 52.0 | 49.5 | **60.4 (missed)** |
-| Far end, re-wake after 300 ns (mV) | 24.5 | 39.3 | 47.2 | 43.8 |
-| OUT, re-wake after 20 ns (mV) | 36.5 | 50.5 | 48.5 | 58.6 |
-| OUT, line held until EN_MAIN (mV) | 23.0 | 25.8 | 56.9 | 47.5 |
-| OUT, long power-down, line floating (mV) | 44.5 | 49.1 | **83.3 (missed)** | **74.7 (missed)** |
-| OUT, long power-down, line held (mV) | 44.5 | 49.1 | **83.2 (missed)** | **74.4 (missed)** |
+| Step on OUT after EN_NIC (mV) | 0.88 | 0.63 | 1.22 | 0.66 |
+| Step on OUT at PD entry (mV) | 20.8 | 28.9 | 35.9 | 36.3 |
+| Overshoot on OUT, fresh wake (mV) | 5.2 | 22.7 | 3.4 | 12.2 |
+| OUT, re-wake after 300 ns (mV) | 32.3 | 48.0 | 51.6 | 53.9 |
+| Far end, re-wake after 300 ns (mV) | 23.4 | 38.9 | 49.3 | 40.0 |
+| OUT, re-wake after 20 ns (mV) | 31.6 | 47.0 | 50.6 | 52.5 |
+| OUT, line held until EN_MAIN (mV) | 25.0 | 25.2 | 59.0 | 49.5 |
+| OUT, long power-down, line floating (mV) | 44.7 | 48.9 | **85.1 (missed)** | **77.5 (missed)** |
+| OUT, long power-down, line held (mV) | 44.7 | 48.9 | **84.9 (missed)** | **77.2 (missed)** |
 | Supply-good rising trip (V) | 1.480 | 1.348 | 1.549 | 1.492 |
 | Supply-good current (uA) | 1.57 | 1.53 | 1.16 | 1.27 |
-| Far end above settled, 10 us ramp (mV) | 5.6 | 21.1 | 3.8 | 11.3 |
-| RDY after the far end's entry, 10 us ramp (us) | 0.578 | 0.654 | 0.590 | 0.660 |
+| Far end above settled, 10 us ramp (mV) | 5.4 | 20.2 | 3.9 | 11.0 |
+| RDY after the far end's entry, 10 us ramp (us) | 0.595 | 0.665 | 0.605 | 0.669 |
+| Crossover, LP high (MHz) | 11.82 | 11.05 | 11.52 | 12.12 |
+| Main-loop margin, LP high (deg) | 66.7 | 63.8 | 66.9 | 63.5 |
+| Crossover, LP high, VREF at 0.4 V (MHz) | 11.95 | 8.86 | 12.00 | 11.78 |
+| Main-loop margin, LP high, VREF at 0.4 V (deg) | 66.8 | 70.6 | 66.9 | 64.8 |
+| 1% settling, LP high (ns) | 70.6 | 73.0 | 72.8 | 67.7 |
+| Wake, LP high (us) | 0.806 | 0.817 | 0.916 | 0.915 |
+| Far-end error after the wake, LP high (mV) | 0.046 | 0.173 | 0.072 | 0.076 |
+| Power-down current at 125 C, LP high (uA) | 0.108 | 0.093 | 0.0086 | 0.0086 |
+| OUT, LP falling (mV) | **14.4** | **12.7** | **20.8** | **13.6** |
+| Far end, LP falling (mV) | **11.5** | **11.5** | **14.8** | **10.6** |
+| OUT, LP rising (mV) | **18.0** | **21.1** | **25.3** | **23.6** |
+| Far end, LP rising (mV) | **10.5** | **15.2** | **19.2** | **17.1** |
 
-Three rows of the project's own are missed at the crossings, all with
-resistors and capacitors low on ss transistors. The wake after a long power-down
-moves OUT by 83.3 mV at ss_low_cold and 74.7 mV at ss_low_hot against
-60 mV, at the far end by 81.9 mV and 72.4 mV, and the re-wake after a 300 ns
-pulse reaches 60.4 mV at OUT at ss_low_hot. Their causes were not analysed.
-They stand in `signoff/pending` and in section 5. The supply-good trip at
-ss_low_cold (1.549 V) was lowered for these crossings; design review case
-34 gives the figures before.
+Every low-power row is met at the crossings. Besides the mode-change rows,
+which are missed everywhere, the wake after a long power-down is missed at
+ss_low_cold and ss_low_hot (85.1 mV and 77.5 mV at OUT against 60 mV), as on
+the previous revision, whose causes were not analysed. The re-wake after a
+300 ns pulse at ss_low_hot, missed on the previous revision with 60.4 mV,
+gives 53.9 mV on this one. The supply-good trip at ss_low_cold (1.549 V)
+was lowered for these crossings; design review case 34 gives the figures
+before.
 
 ### 2.4 The real-number model
 
