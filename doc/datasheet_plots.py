@@ -3,6 +3,7 @@
 # datasheet_plots.py  datasheet curves from the sign-off benches
 # ============================================================================
 import argparse
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -52,8 +53,12 @@ def temperature_config(config):
     for temp in TEMPERATURES:
         lines += ["[[corner]]", f'name = "{temperature_corner(temp)}"', 'process = "tt"',
                   "vdd = 1.8", f"temp = {temp}", ""]
+    # The rows are left out, since the pd rows run at 125 C only; one row
+    # without conditions runs pd at each temperature.
+    benches = re.sub(r"(?ms)^\[\[spec\]\]\n.*?(?=^\[\[|^# -|\Z)", "", text[start + 1:end + 1])
+    lines += ["[[spec]]", 'name = "ipd_curve"', 'figure = "pd.ipd_ua"', "max = 1", 'unit = "uA"', ""]
     joined = OUT / "temperature.toml"
-    joined.write_text("\n".join(lines) + text[start + 1:end + 1])
+    joined.write_text("\n".join(lines) + benches)
     return joined
 
 
