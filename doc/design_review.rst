@@ -592,8 +592,8 @@ extracted core, no mismatch.
      - high
      - Open. Proposed: with this core, drop EN_NIC and EN_WARM on one
        edge, or keep the warm-up foot closed in RUN (not simulated). The
-       fault's description holds for the sequencer, whose bench catches
-       it.
+       fault's description now names only the cycle of the state table
+       that it removes, and seq_bench catches it.
      - mode bench
    * - 39
      - Into the cancellation mode NLOAD sags to 0.27 V (0.22 V at ss_cold)
