@@ -16,7 +16,8 @@ goes through the sequencer's states DARK or WARM. In this revision a change
 while awake moves the line by 12 mV to 21 mV, against the 6 mV that would
 keep it inside the 1% band, so those four rows are open (section 5).
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst); on this revision it
+still holds the previous revision's text (section 3).
 
 ## 1. Block diagram
 
@@ -389,7 +390,8 @@ reads parasitics extracted with the kit's maximum rules, and the fast corner
 temperature term, so wire resistance is not scaled to -40 C. The simulated
 subcircuit carries no wire parasitics.
 
-The sequencer follows the state table of section 9 of the datasheet, with
+The sequencer follows the state table of section 9 of the datasheet's
+template (`doc/datasheet.rst.in`), with
 the states DARK, RUN_LP and WARM and the enable EN_WARM. LP passes two
 flops and is sampled once as BIAS passes to MAIN. The clock gate in
 seq_power is opened by a difference between LP and the run state's mode
@@ -477,7 +479,7 @@ first build of this revision), and the main loop meets the specification's
 limits alone at every corner (rows *_lp in the tables above).
 
 FOM_L, the crossover times the nominal 20 pF divided by the supply current,
-is given per mode in the datasheet. At tt it is 9.76 MHz x 20 pF / 1.05 mA
+is given per mode by the datasheet's generator. At tt it is 9.76 MHz x 20 pF / 1.05 mA
 = 186 MHz pF/mA with the converter cancelling and 9.13 MHz x 20 pF /
 0.365 mA = 500 MHz pF/mA with LP high (signoff run of this revision).
 
@@ -519,15 +521,17 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/line_driver.toml` and `signoff/nic_core.toml`, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
-On a clean clone with an empty HOME, `.ci/run` passed its 62 own tests, gave
-SIGNOFF PASS for both configurations (line_driver: 50 of 50 rows and 5 of 5
-planted faults) and took 1453 s of wall time on eight cores. That clone was
-of the revision before this sentence was written; an earlier clone, run
-while the datasheet's runs shared the machine, took 1633 s.
+@CI@
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
 tables and curves, and runs the sign-off and mismatch runs again first when
-they are older than the sources. `make layout` draws the converter core into
+they are older than the sources. On this revision its template and
+generators were changed to give every table per mode, but
+`doc/datasheet.rst` was not written again: its extra runs were stopped to
+leave the machine to the CI run, so the committed text is still that of the
+previous revision. The curves of the loop gain, cancellation, step, wake and
+mode changes were made on this revision (`python3 doc/datasheet_plots.py`,
+tt); the power-down curve is the previous revision's. `make layout` draws the converter core into
 `build/layout/`.
 
 ## 4. Sign-off
