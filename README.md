@@ -244,23 +244,34 @@ caught by cancel_core.
 
 ### 2.3 Mismatch and corner crossings, outside CI
 
-`make mismatch` runs the settle, nic_loop and loop benches with 10
+`make mismatch` runs the settle, nic_loop, loop and mode benches with 10
 fixed-seed samples at each of the four corners, with the converter core
-extracted. It was run on this revision, on the final netlists. Worst sample of each row per
+extracted, and the loop and settle benches also with LP high. It was run on
+this revision (`make mismatch SIM_JOBS=4`). Worst sample of each row per
 corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settle_mismatch (ns) | at most 400 | 77.1 | 120.1 | 102.5 | 45.2 |
-| ugb_mismatch (MHz) | at least 6 | 9.31 | 6.79 | 7.72 | 12.32 |
-| ugb_stretch_mismatch (MHz) | at least 10 | 9.31 (missed) | 6.79 (missed) | 7.72 (missed) | 12.32 |
-| pm_mismatch (deg) | at least 55 | 78.35 | 83.58 | 82.25 | 71.70 |
-| nic_pm_mismatch (deg) | at least 45 | 59.51 | 60.63 | 66.68 | 59.81 |
+| settle_mismatch (ns) | at most 400 | 77.7 | 123 | 103 | 44.7 |
+| ugb_mismatch (MHz) | at least 6 | 9.14 | 6.60 | 7.59 | 12.17 |
+| ugb_stretch_mismatch (MHz) | at least 10 | 9.14 (missed) | 6.60 (missed) | 7.59 (missed) | 12.17 |
+| pm_mismatch (deg) | at least 55 | 78.4 | 83.5 | 82.2 | 71.7 |
+| nic_pm_mismatch (deg) | at least 45 | 59.4 | 59.5 | 66.2 | 60.4 |
+| settle_lp_mismatch (ns) | at most 400 | 87.1 | 93.8 | 69.8 | 71.5 |
+| ugb_lp_mismatch (MHz) | at least 6 | 8.58 | 6.25 | 7.06 | 11.36 |
+| pm_lp_mismatch (deg) | at least 55 | 69.4 | 74.3 | 72.4 | 63.6 |
+| wake_lp_mismatch (us) | at most 2 | 0.832 | 0.977 | 0.937 | 0.843 |
+| mode_to_run_out_mismatch (mV) | at most 6 | **15.3** | **19.6** | **14.2** | **13.1** |
+| mode_to_run_far_mismatch (mV) | at most 6 | **12.7** | **17.0** | **12.7** | **11.6** |
+| mode_to_lp_out_mismatch (mV) | at most 6 | **20.2** | **22.3** | **19.7** | **20.1** |
+| mode_to_lp_far_mismatch (mV) | at most 6 | **14.6** | **18.9** | **16.1** | **12.7** |
+| mode_rdy_mismatch (share of VDD) | at least 0.9 | 1.00 | 1.00 | 1.00 | 1.00 |
 
-The stretch bandwidth of 10 MHz is missed by 28 of the 40 samples: all those
-at ss_cold and ss_hot and eight of the ten at tt. The
-binding 6 MHz holds with 0.79 MHz to spare. The offset sigma under mismatch (30 samples a
-corner) is a row of the sign-off run itself, in the table above.
+The stretch bandwidth of 10 MHz is missed by 26 of the 40 samples. The
+binding 6 MHz holds with 0.60 MHz to spare in the cancellation mode and
+0.25 MHz with LP high, both at ss_cold. Every one of the 40 samples misses
+the 6 mV of the mode-change rows. The offset sigma under mismatch (30
+samples a corner) is a row of the sign-off run itself, in the table above.
 
 `make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
 offset, whole, pd, rewake, long_pd, supply_good, ramp and mode benches at the
