@@ -238,9 +238,10 @@ def ramp_rows(source):
         ("RDY after the far end's entry into 1%", "us", "rdy_after_band_us"))]
 
 
-def mode_rows(spec, row, scale=1.0):
-    """A row's value at each corner, in corner order, from a values.csv."""
-    found = {where.split()[0]: value * scale for where, value in row_values(spec, row)}
+def corner_values(spec, row, scale=1.0):
+    """A row's value at each corner, in corner order, from a values.csv whose
+    "where" starts with the corner ("tt temp=125", "tt, sigma of 30 samples")."""
+    found = {re.split(r"[ ,]", where)[0]: value * scale for where, value in row_values(spec, row)}
     if sorted(found) != sorted(CORNERS):
         fail(f"the {row} row has not one value a corner")
     return [found[corner] for corner in CORNERS]
@@ -252,7 +253,7 @@ def electrical_lp(signoff):
     rows = []
 
     def add(label, unit, limit, row, bench, mismatch_row=None, scale=1.0):
-        values = mode_rows(spec, row, scale)
+        values = corner_values(spec, row, scale)
         over, run = "4 corners", f"{source} ({bench})"
         drawn = [value * scale for _, value in row_values(MISMATCH, mismatch_row)] if mismatch_row else []
         if drawn:
@@ -373,19 +374,13 @@ def electrical(signoff, mismatch_rows):
     at_corners("Far-end error from 0.6 V after wake", "mV", "at most 6", "whole", "error_mv")
     at_corners("Step on OUT after EN_NIC", "mV", "at most 6", "whole", "nic_step_mv")
 
-    sigma = row_values(spec, "offset")
-    if len(sigma) != len(CORNERS):
-        fail("the offset row has not one sigma a corner")
-    values = [value for _, value in sigma]
+    values = corner_values(spec, "offset")
     add("Untrimmed offset, standard deviation", "mV", "at most 3 (stretch)", values, values[0],
         "4 corners, 30 samples a corner", f"extracted core; {RUN_SIGNOFF} (offset)")
 
     at_corners("Supply current, awake and settled", "mA", "at most 1.6 at tt", "whole", "idd_ma")
     # the pd bench runs each corner at 125 C, under a folder of its own name
-    found = {where.split()[0]: value for where, value in row_values(spec, "ipd")}
-    if sorted(found) != sorted(CORNERS):
-        fail("the ipd row has not one value a corner")
-    values = [found[corner] for corner in CORNERS]
+    values = corner_values(spec, "ipd")
     add("Power-down current at 125 C", "uA", "at most 1", values, values[0], "4 corners, each at 125 C",
         f"extracted core; {RUN_SIGNOFF} (pd)")
     at_corners("Bias start-up to within 5%", "ns", "at most 500", "bias_start", "start_ns")

@@ -179,6 +179,15 @@ def plot_step(run, used):
     finish(figure, "datasheet_step.png", run.label)
 
 
+def plot_logic(axes, time_us, curve, signals, vdd, label_at):
+    """Logic signals stacked one above another, each named at label_at (us)."""
+    for row, (vector, name) in enumerate(signals):
+        offset = 2.2 * (len(signals) - 1 - row)
+        axes.plot(time_us, curve[vector] / vdd + offset, linewidth=1)
+        axes.text(label_at, offset + 0.3, name, fontsize=7, ha="right")
+    axes.set_yticks([])
+
+
 def plot_wake(run, used):
     curve = run.waveform("wake.txt")
     wake = run.figure("wake_us", used)
@@ -186,13 +195,9 @@ def plot_wake(run, used):
     vdd = 1.8
     time_us = curve["time"] * 1e6
     figure, (logic, line) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[3, 2])
-    signals = [("v(pd)", "PD"), ("v(xdut.en_bias)", "EN_BIAS"), ("v(xdut.en_main)", "EN_MAIN"),
-               ("v(xdut.en_nic)", "EN_NIC"), ("v(rdy)", "RDY")]
-    for row, (vector, name) in enumerate(signals):
-        offset = 2.2 * (len(signals) - 1 - row)
-        logic.plot(time_us, curve[vector] / vdd + offset, linewidth=1)
-        logic.text(-0.05, offset + 0.3, name, fontsize=7, ha="right")
-    logic.set_yticks([])
+    plot_logic(logic, time_us, curve, [("v(pd)", "PD"), ("v(xdut.en_bias)", "EN_BIAS"),
+                                        ("v(xdut.en_main)", "EN_MAIN"), ("v(xdut.en_nic)", "EN_NIC"),
+                                        ("v(rdy)", "RDY")], vdd, -0.05)
     logic.set_xlim(0, time_us[-1])
     logic.set_title(f"Wake from PD release at 0.2 us: far end within 1% at {0.2 + wake:.2f} us, "
                     f"RDY at {ready:.2f} us", fontsize=9)
@@ -212,12 +217,9 @@ def plot_mode(run, used):
     time_us = curve["time"] * 1e6
     window = time_us >= 2.0
     figure, (logic, line) = plt.subplots(2, 1, figsize=SIZE, sharex=True, height_ratios=[2, 3])
-    signals = [("v(lp)", "LP"), ("v(xdut.en_warm)", "EN_WARM"), ("v(xdut.en_nic)", "EN_NIC"), ("v(rdy)", "RDY")]
-    for row, (vector, name) in enumerate(signals):
-        offset = 2.2 * (len(signals) - 1 - row)
-        logic.plot(time_us[window], curve[vector][window] / 1.8 + offset, linewidth=1)
-        logic.text(1.95, offset + 0.3, name, fontsize=7, ha="right")
-    logic.set_yticks([])
+    shown = {name: values[window] for name, values in curve.items()}
+    plot_logic(logic, time_us[window], shown, [("v(lp)", "LP"), ("v(xdut.en_warm)", "EN_WARM"),
+                                               ("v(xdut.en_nic)", "EN_NIC"), ("v(rdy)", "RDY")], 1.8, 1.95)
     logic.set_title("Mode changes while awake: OUT moves " +
                     ", ".join(f"{value:.2f} mV {label}" for value, label in changes), fontsize=9)
     line.plot(time_us[window], (curve["v(out)"][window] - 0.6) * 1e3, label="OUT")
