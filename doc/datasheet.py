@@ -29,7 +29,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 EXTRA_BENCHES = ["noise", "psrr", "loop_nic_off", "soft_start", "model_wake"]
 EXTRA_LP_BENCHES = ["noise", "psrr", "soft_start", "rewake", "long_pd", "ramp"]
 LINE_PF = [12, 16, 20, 40]
-LP = "_lp_1.0"        # run folders of a bench in the low-power mode
+LP = "_lp_1.0"        # run folders of signoff sim --at lp=1
+LP_ROW = "_lp_1"      # run folders of the sign-off rows with at = {lp = 1}
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 PD_RELEASE_US = 0.2   # PD falls at 200 ns in tb/whole.spice
 
@@ -280,7 +281,7 @@ def modes(signoff):
     """Both modes side by side at each corner, with FOM_L = crossover x 20 pF / supply current."""
     rows = []
     figures = {}
-    for mode, suffix, idd_bench in (("cancellation", "", "whole"), ("low-power", LP, "mode")):
+    for mode, suffix, idd_bench in (("cancellation", "", "whole"), ("low-power", LP_ROW, "mode")):
         ugb = [signoff.figure("loop", corner + suffix, "ugb_hz") * 1e-6 for corner in CORNERS]
         margin = [signoff.figure("loop", corner + suffix, "pm_deg") for corner in CORNERS]
         idd = [signoff.figure(idd_bench, corner, "idd_ma") for corner in CORNERS]
@@ -521,10 +522,10 @@ def main():
         "low_reference_lp": per_corner("Reference at 0.4 V, low-power mode", [
             ("Unity-gain bandwidth into the line", "MHz", "loop", "ugb_hz", 1e-6, source + " (loop)"),
             ("Main-loop phase margin", "deg", "loop", "pm_deg", 1.0, source + " (loop)"),
-        ], runs, suffix=LP + "_vref_dc_0.4"),
+        ], runs, suffix=LP_ROW + "_vref_dc_0.4"),
         "falling_lp": per_corner("Falling step, low-power mode", [
             ("1% settling, 0.6 V to 0.4 V, far end", "ns", "settle", "fall_settle_ns", 1.0, source + " (settle)"),
-        ], runs, suffix=LP),
+        ], runs, suffix=LP_ROW),
         "dead_supply": per_corner("VDD at 0 V, line held at 0.6 V, 125 C", [
             ("Current from the reference and line holder", "uA", "pd", "backdrive_ua", 1.0, source + " (pd)"),
             ("Current into the dead supply", "uA", "pd", "backdrive_vdd_ua", 1.0, source + " (pd)"),
