@@ -634,3 +634,42 @@ and are given as tt / ss_cold / ss_hot / ff_hot.
        with the line floating (row long_pd_float_out, 60 mV).
      - Not analysed.
      - Open.
+
+1.11 Benches and datasheet of the modes
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The whole bench took 174 s of CPU at ss_cold against 62 s on the
+       previous revision (Sparse 1.3, both run side by side).
+     - The routed sequencer grew from 31 cells to 87, and the macro from
+       about 4000 to 6500 circuit equations. A sequencer of 64 cells gave
+       157 s, so the cell count alone does not explain it.
+     - The sign-off runs with KLU (97 s with the same figures). CI's wall
+       time under 30 minutes is not shown (signoff/pending, ci_time).
+   * - The loop bench gave no crossover with LP high.
+     - Its clipped case held NLOAD at 0.3 V, which the closed tie then
+       forced onto OUT.
+     - The clip source sits at the reference when lp = 1.
+   * - The datasheet's runs failed once rows were missed.
+     - signoff sim exits with 1 when a row is missed, as well as when a run
+       gives no value.
+     - A run is accepted when its only failures are missed rows
+       (``simulated`` in doc/datasheet.py, with tests).
+   * - The power-down curve against temperature ran every temperature at
+       125 C.
+     - The pd rows carry at = {temp = 125}, and signoff sim runs only the
+       rows' conditions.
+     - The temperature run takes one row of its own, without conditions.
+   * - The datasheet read no low-power figures from the sign-off run, and
+       no offset with LP high.
+     - The rows with at = {lp = 1} run under folders ending _lp_1, while
+       signoff sim --at lp=1 writes _lp_1.0; the offset rows' places read
+       "tt, sigma of 30 samples".
+     - Two folder suffixes, and one reader of a row per corner that takes
+       the corner before a space or a comma.
