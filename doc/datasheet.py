@@ -129,7 +129,7 @@ def row_values(path, row):
     with open(path, newline="") as handle:
         found = [(line["where"], float(line["value"])) for line in csv.DictReader(handle) if line["row"] == row]
     if not found:
-        fail(f"{path.relative_to(ROOT)} has no row {row}")
+        fail(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} has no row {row}")
     return found
 
 
@@ -248,6 +248,20 @@ def corner_values(spec, row, scale=1.0):
     return [found[corner] for corner in CORNERS]
 
 
+def lower_bounds(spec, row, scale=1.0):
+    """Mean minus three sigma at each corner, in corner order, from a row judged
+    with statistic "3sigma", whose values.csv gives each corner the mean minus
+    and the mean plus three sigma, in either order."""
+    found = {}
+    for where, value in row_values(spec, row):
+        if "3sigma" not in where:
+            fail(f"the {row} row's place {where!r} names no three-sigma statistic")
+        found.setdefault(re.split(r"[ ,]", where)[0], []).append(value * scale)
+    if sorted(found) != sorted(CORNERS) or any(len(pair) != 2 for pair in found.values()):
+        fail(f"the {row} row has not two values a corner")
+    return [min(found[corner]) for corner in CORNERS]
+
+
 def electrical_lp(signoff):
     spec = SIGNOFF / "spec" / "values.csv"
     source = f"extracted core; {RUN_SIGNOFF}"
@@ -264,6 +278,12 @@ def electrical_lp(signoff):
 
     add("Unity-gain bandwidth into the line", "MHz", "at least 6", "ugb_lp", "loop", "ugb_lp_mismatch", 1e-6)
     add("Main-loop phase margin", "deg", "at least 55", "pm_lp", "loop", "pm_lp_mismatch")
+    for label, unit, limit, row, scale in (
+            ("Unity-gain bandwidth, mean minus three sigma", "MHz", "at least 6", "ugb_lp_3sigma", 1e-6),
+            ("Main-loop phase margin, mean minus three sigma", "deg", "at least 55", "pm_lp_3sigma", 1.0)):
+        bounds = lower_bounds(spec, row, scale)
+        rows.append([label, number(min(bounds)), number(bounds[0]), "", unit, limit,
+                     "4 corners, 30 samples a corner", f"{source} (loop)"])
     add("1% settling, 0.4 V to 0.6 V, far end", "ns", "at most 400", "settle_lp", "settle", "settle_lp_mismatch")
     add("Wake, PD release to far end within 1% of 0.6 V", "us", "at most 2", "wake_lp", "mode", "wake_lp_mismatch")
     add("Far-end error from 0.6 V after wake", "mV", "at most 6", "function_lp", "mode")
@@ -363,6 +383,12 @@ def electrical(signoff, mismatch_rows):
 
     with_mismatch("Unity-gain bandwidth into the line", "MHz", "at least 6", "loop", "ugb_hz", "ugb_mismatch", 1e-6)
     with_mismatch("Main-loop phase margin", "deg", "at least 55", "loop", "pm_deg", "pm_mismatch")
+    for label, unit, limit, row, scale in (
+            ("Unity-gain bandwidth, mean minus three sigma", "MHz", "at least 6", "ugb_3sigma", 1e-6),
+            ("Main-loop phase margin, mean minus three sigma", "deg", "at least 55", "pm_3sigma", 1.0)):
+        bounds = lower_bounds(spec, row, scale)
+        rows.append([label, number(min(bounds)), number(bounds[0]), "", unit, limit,
+                     "4 corners, 30 samples a corner", f"extracted core; {RUN_SIGNOFF} (loop)"])
     with_mismatch("Converter loop phase margin", "deg", "at least 45", "nic_loop", "pm_deg", "nic_pm_mismatch")
     at_corners("Converter loop crossover", "MHz", "", "nic_loop", "ugb_hz", 1e-6)
     with_samples("Cancelled capacitance at 5 MHz", "pF", "7 to 13", "nic_ac", "c_cancel_pf")
