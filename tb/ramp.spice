@@ -47,8 +47,8 @@ let settle_tol = 6m
 let settle_t0 = 0
 let settle_t1 = 16u
 .include measure/settle.ctl
-* RDY against 80% of the supply, because below about 0.55 V it floats near
-* half of it with no device conducting
+* RDY against 80% of the supply, because until VDD passes the supply-good
+* detector's rising trip RDY is not held at 0 V and can follow about half of it
 let rdy_margin = v(rdy) - 0.8*v(vdd) - 50m
 meas tran rdy_at when rdy_margin=0 rise=1
 meas tran vdd_at_rdy find v(vdd) at=rdy_at
