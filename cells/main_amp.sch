@@ -78,15 +78,17 @@ C {lab_pin.sym} 820 -100 0 1 {name=l28 lab=TS}
 T {matched to M1} 760 -50 0 0 0.2 0.2 {}
 
 T {---- mirror load ----} 460 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3 L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l29 lab=N0}
 C {lab_pin.sym} 780 200 0 0 {name=l30 lab=N0}
 C {lab_pin.sym} 820 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l32 lab=VSS}
 T {LVT keeps N0 under VCM + |VT| of the pair;
-L=4 for area and a low gm against offset} 700 260 0 0 0.2 0.2 {}
+L=4 for area and a low gm against offset;
+W scales with the tail, so N0 keeps the density
+at which M6 sets N1 to N0 (no systematic offset)} 700 260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M4 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M4 L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l33 lab=N1}
 C {lab_pin.sym} 480 200 0 0 {name=l34 lab=N0}
 C {lab_pin.sym} 520 230 0 1 {name=l35 lab=VSS}

@@ -673,3 +673,41 @@ and are given as tt / ss_cold / ss_hot / ff_hot.
        "tt, sigma of 30 samples".
      - Two folder suffixes, and one reader of a row per corner that takes
        the corner before a space or a comma.
+
+1.12 Crossover under mismatch
+-----------------------------
+
+Figures from ``signoff sim signoff/line_driver.toml loop`` with fixed-seed
+mismatch, schematic bias and amplifier, extracted converter core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The crossover's mean minus three sigma over 30 samples was 5.13 MHz
+       at ss_cold with LP low and 4.95 MHz with LP high, against 6 MHz,
+       with the lowest sample at 6.04 and 5.76 MHz. make mismatch's worst
+       of ten samples (6.60 and 6.25 MHz) had passed, and no sign-off row
+       drew the crossover under mismatch.
+     - The crossover follows IB_MAIN, whose spread came mostly from the
+       beta multiplier's PMOS mirror MP1/MP2 (4/2): at four times that
+       mirror's area alone the sigma at ss_cold fell from 10.3% to 6.9%,
+       while the NMOS devices at four times their area left it at 10.7%.
+       The nominal crossover at ss_cold, 7.37 MHz, lay about 1.5 sigma
+       above the limit.
+     - Rows ugb_3sigma and ugb_lp_3sigma (and pm_3sigma, pm_lp_3sigma)
+       in the sign-off, 30 samples at each corner. MP1/MP2 at 12/6, and
+       the tail MT at 2.5 units (25 uA), which raises the crossover by
+       about 20% at every corner. Over 100 samples at ss_cold the sigma is
+       7.0% and the lowest sample 6.65 MHz with LP high.
+   * - The NMOS devices of bias_core at four times their area (4/4 unit)
+       slowed bias_start to 879 ns at ss_cold.
+     - MN4's gate charges through RNB (1 Mohm) from NB, and at four times
+       its area drew current from MN1 for about 600 ns; with RNB at
+       250 kohm it still took 487 ns at tt. MN4 kept at the 2/2 unit
+       while MN1 moved to 4/4 cut IB_NIC by 18% at tt and 30% at ss_cold.
+     - Not kept: the NMOS devices stay at the 2/2 unit. With the PMOS
+       mirror at 12/6 bias_start is 188 to 236 ns.
