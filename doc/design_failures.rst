@@ -702,12 +702,21 @@ mismatch, schematic bias and amplifier, extracted converter core.
        in the sign-off, 30 samples at each corner. MP1/MP2 at 12/6, and
        the tail MT at 2.5 units (25 uA), which raises the crossover by
        about 20% at every corner. Over 100 samples at ss_cold the sigma is
-       7.0% and the lowest sample 6.65 MHz with LP high.
+       7.0% and the lowest sample 6.61 MHz with LP high (7.5% and
+       7.08 MHz with LP low).
    * - The NMOS devices of bias_core at four times their area (4/4 unit)
        slowed bias_start to 879 ns at ss_cold.
      - MN4's gate charges through RNB (1 Mohm) from NB, and at four times
        its area drew current from MN1 for about 600 ns; with RNB at
        250 kohm it still took 487 ns at tt. MN4 kept at the 2/2 unit
        while MN1 moved to 4/4 cut IB_NIC by 18% at tt and 30% at ss_cold.
-     - Not kept: the NMOS devices stay at the 2/2 unit. With the PMOS
-       mirror at 12/6 bias_start is 188 to 236 ns.
+     - Not kept: the NMOS devices stay at the 2/2 unit.
+   * - With the 25 uA tail, wake_mismatch read 2.8 us at ff_hot in sample
+       9: the far end settled 6.42 mV from 0.6 V, outside the 1% band.
+     - Sample 9 carries about 5.9 mV of random offset at every corner. The
+       tail raised the mirror load's current density, so N0 no longer sat
+       where M6 puts N1 at 306 uA: the systematic part at ff_hot rose from
+       0.26 mV to 0.95 mV (whole bench, no mismatch) and added to it.
+     - M3/M4 scale with the tail, 16 to 20 um: 0.23 mV at ff_hot, and
+       sample 9 wakes in 1.13 us (signoff sim whole --corner ff_hot
+       --samples 10).
