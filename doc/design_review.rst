@@ -667,3 +667,23 @@ by reading, so that a runt edge moves only the synchroniser and idle; the
 reset and PD paths of the clock gate and of LP; the dark state's current
 (nothing left on, 0.365 mA at tt, 19 uA saved by the IB_NIC switch); and
 the low-power wake (0.826 / 0.960 / 0.811 us at tt / ss_cold / ff_hot).
+
+9. Crossover under mismatch
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 47
+     - The crossover's mean minus three sigma fell to 4.95 MHz at ss_cold
+       with LP high.
+     - high
+     - MP1/MP2 at 12/6, a 25 uA tail and M3/M4 at 20 um
+       (doc/design_failures.rst section 1.12).
+     - rows ugb_3sigma, ugb_lp_3sigma
