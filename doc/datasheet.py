@@ -262,6 +262,18 @@ def lower_bounds(spec, row, scale=1.0):
     return [min(found[corner]) for corner in CORNERS]
 
 
+def three_sigma_rows(spec, mode, source):
+    """The loop's rows judged as mean minus three sigma, for one mode ("" or "_lp")."""
+    rows = []
+    for label, unit, limit, row, scale in (
+            ("Unity-gain bandwidth, mean minus three sigma", "MHz", "at least 6", f"ugb{mode}_3sigma", 1e-6),
+            ("Main-loop phase margin, mean minus three sigma", "deg", "at least 55", f"pm{mode}_3sigma", 1.0)):
+        bounds = lower_bounds(spec, row, scale)
+        rows.append([label, number(min(bounds)), number(bounds[0]), "", unit, limit,
+                     "4 corners, 30 samples a corner", f"{source} (loop)"])
+    return rows
+
+
 def electrical_lp(signoff):
     spec = SIGNOFF / "spec" / "values.csv"
     source = f"extracted core; {RUN_SIGNOFF}"
@@ -278,12 +290,7 @@ def electrical_lp(signoff):
 
     add("Unity-gain bandwidth into the line", "MHz", "at least 6", "ugb_lp", "loop", "ugb_lp_mismatch", 1e-6)
     add("Main-loop phase margin", "deg", "at least 55", "pm_lp", "loop", "pm_lp_mismatch")
-    for label, unit, limit, row, scale in (
-            ("Unity-gain bandwidth, mean minus three sigma", "MHz", "at least 6", "ugb_lp_3sigma", 1e-6),
-            ("Main-loop phase margin, mean minus three sigma", "deg", "at least 55", "pm_lp_3sigma", 1.0)):
-        bounds = lower_bounds(spec, row, scale)
-        rows.append([label, number(min(bounds)), number(bounds[0]), "", unit, limit,
-                     "4 corners, 30 samples a corner", f"{source} (loop)"])
+    rows += three_sigma_rows(spec, "_lp", source)
     add("1% settling, 0.4 V to 0.6 V, far end", "ns", "at most 400", "settle_lp", "settle", "settle_lp_mismatch")
     add("Wake, PD release to far end within 1% of 0.6 V", "us", "at most 2", "wake_lp", "mode", "wake_lp_mismatch")
     add("Far-end error from 0.6 V after wake", "mV", "at most 6", "function_lp", "mode")
@@ -383,12 +390,7 @@ def electrical(signoff, mismatch_rows):
 
     with_mismatch("Unity-gain bandwidth into the line", "MHz", "at least 6", "loop", "ugb_hz", "ugb_mismatch", 1e-6)
     with_mismatch("Main-loop phase margin", "deg", "at least 55", "loop", "pm_deg", "pm_mismatch")
-    for label, unit, limit, row, scale in (
-            ("Unity-gain bandwidth, mean minus three sigma", "MHz", "at least 6", "ugb_3sigma", 1e-6),
-            ("Main-loop phase margin, mean minus three sigma", "deg", "at least 55", "pm_3sigma", 1.0)):
-        bounds = lower_bounds(spec, row, scale)
-        rows.append([label, number(min(bounds)), number(bounds[0]), "", unit, limit,
-                     "4 corners, 30 samples a corner", f"extracted core; {RUN_SIGNOFF} (loop)"])
+    rows += three_sigma_rows(spec, "", f"extracted core; {RUN_SIGNOFF}")
     with_mismatch("Converter loop phase margin", "deg", "at least 45", "nic_loop", "pm_deg", "nic_pm_mismatch")
     at_corners("Converter loop crossover", "MHz", "", "nic_loop", "ugb_hz", 1e-6)
     with_samples("Cancelled capacitance at 5 MHz", "pF", "7 to 13", "nic_ac", "c_cancel_pf")
