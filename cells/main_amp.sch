@@ -78,17 +78,15 @@ C {lab_pin.sym} 820 -100 0 1 {name=l28 lab=TS}
 T {matched to M1} 760 -50 0 0 0.2 0.2 {}
 
 T {---- mirror load ----} 460 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3 L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 200 0 0 {name=M3 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=l29 lab=N0}
 C {lab_pin.sym} 780 200 0 0 {name=l30 lab=N0}
 C {lab_pin.sym} 820 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l32 lab=VSS}
 T {LVT keeps N0 under VCM + |VT| of the pair;
-L=4 for area and a low gm against offset;
-W scales with the tail, so N0 keeps the density
-at which M6 sets N1 to N0 (no systematic offset)} 700 260 0 0 0.2 0.2 {}
+L=4 for area and a low gm against offset} 700 260 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M4 L=4 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=M4 L=4 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 170 0 1 {name=l33 lab=N1}
 C {lab_pin.sym} 480 200 0 0 {name=l34 lab=N0}
 C {lab_pin.sym} 520 230 0 1 {name=l35 lab=VSS}
@@ -96,13 +94,14 @@ C {lab_pin.sym} 520 200 0 1 {name=l36 lab=VSS}
 T {matched to M3} 460 260 0 0 0.2 0.2 {}
 
 T {---- second stage ----} 960 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6 L=1 W=200 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6 L=1 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 980 200 0 0 {name=l38 lab=N1}
 C {lab_pin.sym} 1020 230 0 1 {name=l39 lab=VSSW}
 C {lab_pin.sym} 1020 200 0 1 {name=l40 lab=VSS}
-T {sized so N1 sits at N0 with 306 uA,
-no systematic offset at any corner} 960 260 0 0 0.2 0.2 {}
+T {sized so N1 sits near N0 with 306 uA here
+and 12.5 uA in M4: far-end error of the whole
+bench 0.41 mV at ff_hot, 0.07 mV at tt} 960 260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l41 lab=N1}
@@ -178,12 +177,12 @@ C {lab_pin.sym} 220 700 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} 220 730 0 1 {name=l85 lab=VR}
 T {copy of MB, 10 uA} 100 760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRN L=1 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRN L=1 W=5.24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 900 0 0 {name=l86 lab=VR}
 C {lab_pin.sym} 220 870 0 1 {name=l87 lab=VR}
 C {lab_pin.sym} 220 900 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 220 930 0 1 {name=l89 lab=VSS}
-T {M6 at the density of M7 / M6,\n1.53 uA/um, so VR is N1 in operation} 100 960 0 0 0.2 0.2 {}
+T {M6 at the density of M7 / M6,\n1.91 uA/um, so VR is N1 in operation} 100 960 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MPRE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l90 lab=EN_BIAS}

@@ -717,6 +717,16 @@ mismatch, schematic bias and amplifier, extracted converter core.
        tail raised the mirror load's current density, so N0 no longer sat
        where M6 puts N1 at 306 uA: the systematic part at ff_hot rose from
        0.26 mV to 0.95 mV (whole bench, no mismatch) and added to it.
-     - M3/M4 scale with the tail, 16 to 20 um: 0.23 mV at ff_hot, and
-       sample 9 wakes in 1.13 us (signoff sim whole --corner ff_hot
-       --samples 10).
+     - M6 from 200 to 160 um, with the preset replica MRN from 6.7 to
+       5.24 um at the same density: 0.41 mV at ff_hot, and sample 9 settles
+       5.86 mV from 0.6 V and wakes in 1.14 us (signoff sim whole --corner
+       ff_hot --samples 10).
+   * - A first mend scaled M3/M4 with the tail (16 to 20 um), which met
+       wake_mismatch, but the wake after a long power-down then moved OUT
+       by 60.3 mV at ss_hot (59.0 at tt, 59.0 at ff_hot) against 60 mV.
+     - The larger mirror load changed the first stage's start from the
+       preset at EN_MAIN; with M3/M4 at 16 um and the same tail the figure
+       at ss_hot was 50.7 mV. The cause within the first stage was not
+       traced further.
+     - M3/M4 kept at 16 um and M6 resized instead (above): 49.2 mV at
+       ss_hot, 45.0 mV at tt (signoff sim long_pd, scratch copy).
