@@ -702,8 +702,8 @@ mismatch, schematic bias and amplifier, extracted converter core.
        in the sign-off, 30 samples at each corner. MP1/MP2 at 12/6, and
        the tail MT at 2.5 units (25 uA), which raises the crossover by
        about 20% at every corner. Over 100 samples at ss_cold the sigma is
-       7.0% and the lowest sample 6.61 MHz with LP high (7.5% and
-       7.08 MHz with LP low).
+       6.9% and the lowest sample 6.67 MHz with LP high (7.5% and
+       7.17 MHz with LP low), on the final sizes of this section.
    * - The NMOS devices of bias_core at four times their area (4/4 unit)
        slowed bias_start to 879 ns at ss_cold.
      - MN4's gate charges through RNB (1 Mohm) from NB, and at four times
