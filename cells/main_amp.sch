@@ -43,14 +43,12 @@ C {lab_pin.sym} 220 -350 0 1 {name=l12 lab=VDD}
 T {IBIAS diode, two 4/1 fingers as the unit;
 stays on the pin in power-down} 100 -300 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -350 0 0 {name=MT L=1 W=20 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -350 0 0 {name=MT L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -380 0 1 {name=l13 lab=VSW}
 C {lab_pin.sym} 580 -350 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 620 -320 0 1 {name=l15 lab=TS}
 C {lab_pin.sym} 620 -350 0 1 {name=l16 lab=VDD}
-T {tail, 2.5 units (five 4/1 fingers), 25 uA:
-the pair's gm sets the crossover, which must keep
-6 MHz at ss_cold under mismatch; slew 12 V/us} 500 -300 0 0 0.2 0.2 {}
+T {tail, 2 units, 20 uA; sets slew at 9 V/us} 500 -300 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=M7 L=1 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -380 0 1 {name=l17 lab=VSW}
@@ -94,14 +92,13 @@ C {lab_pin.sym} 520 200 0 1 {name=l36 lab=VSS}
 T {matched to M3} 460 260 0 0 0.2 0.2 {}
 
 T {---- second stage ----} 960 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6 L=1 W=160 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 200 0 0 {name=M6 L=1 W=200 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 1 {name=l37 lab=OUT}
 C {lab_pin.sym} 980 200 0 0 {name=l38 lab=N1}
 C {lab_pin.sym} 1020 230 0 1 {name=l39 lab=VSSW}
 C {lab_pin.sym} 1020 200 0 1 {name=l40 lab=VSS}
-T {sized so N1 sits near N0 with 306 uA here
-and 12.5 uA in M4: far-end error of the whole
-bench 0.41 mV at ff_hot, 0.07 mV at tt} 960 260 0 0 0.2 0.2 {}
+T {sized so N1 sits at N0 with 306 uA,
+no systematic offset at any corner} 960 260 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 1 {name=l41 lab=N1}
@@ -113,7 +110,7 @@ left half plane near 40 MHz} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 150 0 0 {name=CC W=32.2 L=32.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 120 0 1 {name=l44 lab=NC}
 C {lab_pin.sym} 1200 180 0 1 {name=l45 lab=OUT}
-T {2.1 pF for 11.4 MHz crossover at tt;
+T {2.1 pF for 9.3 MHz crossover;
 bottom plate on OUT} 1240 130 0 0 0.2 0.2 {}
 
 T {---- power-down ----} 1560 -760 0 0 0.25 0.25 {}
@@ -177,12 +174,12 @@ C {lab_pin.sym} 220 700 0 1 {name=l84 lab=VDD}
 C {lab_pin.sym} 220 730 0 1 {name=l85 lab=VR}
 T {copy of MB, 10 uA} 100 760 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRN L=1 W=5.24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 900 0 0 {name=MRN L=1 W=6.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 900 0 0 {name=l86 lab=VR}
 C {lab_pin.sym} 220 870 0 1 {name=l87 lab=VR}
 C {lab_pin.sym} 220 900 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 220 930 0 1 {name=l89 lab=VSS}
-T {M6 at the density of M7 / M6,\n1.91 uA/um, so VR is N1 in operation} 100 960 0 0 0.2 0.2 {}
+T {M6 at the density of M7 / M6,\n1.53 uA/um, so VR is N1 in operation} 100 960 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=MPRE1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 600 0 0 {name=l90 lab=EN_BIAS}

@@ -674,11 +674,14 @@ and are given as tt / ss_cold / ss_hot / ff_hot.
      - Two folder suffixes, and one reader of a row per corner that takes
        the corner before a space or a comma.
 
-1.12 Crossover under mismatch
------------------------------
+1.12 Crossover under mismatch, not mended in this revision
+----------------------------------------------------------
 
-Figures from ``signoff sim signoff/line_driver.toml loop`` with fixed-seed
-mismatch, schematic bias and amplifier, extracted converter core.
+Figures from ``signoff sim signoff/line_driver.toml`` with fixed-seed
+mismatch, schematic bias and amplifier, extracted converter core, and from
+the sign-off runs of each attempt. None of the three attempts below is in
+this revision: its circuit is the landed one, and rows ugb_3sigma and
+ugb_lp_3sigma stand open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -687,46 +690,55 @@ mismatch, schematic bias and amplifier, extracted converter core.
    * - Failure
      - Cause
      - Fix
-   * - The crossover's mean minus three sigma over 30 samples was 5.13 MHz
+   * - The crossover's mean minus three sigma over 30 samples is 5.13 MHz
        at ss_cold with LP low and 4.95 MHz with LP high, against 6 MHz,
        with the lowest sample at 6.04 and 5.76 MHz. make mismatch's worst
        of ten samples (6.60 and 6.25 MHz) had passed, and no sign-off row
        drew the crossover under mismatch.
-     - The crossover follows IB_MAIN, whose spread came mostly from the
+     - The crossover follows IB_MAIN, whose spread comes mostly from the
        beta multiplier's PMOS mirror MP1/MP2 (4/2): at four times that
        mirror's area alone the sigma at ss_cold fell from 10.3% to 6.9%,
-       while the NMOS devices at four times their area left it at 10.7%.
-       The nominal crossover at ss_cold, 7.37 MHz, lay about 1.5 sigma
+       while the NMOS devices at four times their area left it at 10.7%;
+       with an ideal IB_MAIN, attempt 2's amplifier alone gave 3.3% to 3.9%.
+       The nominal crossover at ss_cold, 7.37 MHz, lies about 1.5 sigma
        above the limit.
-     - Rows ugb_3sigma and ugb_lp_3sigma (and pm_3sigma, pm_lp_3sigma)
-       in the sign-off, 30 samples at each corner. MP1/MP2 at 12/6, and
-       the tail MT at 2.5 units (25 uA), which raises the crossover by
-       about 20% at every corner. Over 100 samples at ss_cold the sigma is
-       6.9% and the lowest sample 6.67 MHz with LP high (7.5% and
-       7.17 MHz with LP low), on the final sizes of this section.
+     - Rows ugb_3sigma and ugb_lp_3sigma (with pm_3sigma, pm_lp_3sigma)
+       in the sign-off, 30 samples at each corner; open.
+   * - Attempt 1: MP1/MP2 at 12/6 and the tail MT at 2.5 units (25 uA)
+       met the rows (7.39 and 6.88 MHz; over 100 samples at ss_cold the
+       lowest 7.14 and 6.65 MHz), but wake_mismatch read 2.8 us at ff_hot
+       in sample 9.
+     - Sample 9 carries about 5.9 mV of random offset. The larger tail
+       raised the mirror load's current density, so N0 no longer sat where
+       M6 puts N1: the whole bench's far-end error at ff_hot rose from
+       0.26 mV to 0.95 mV and left sample 9 6.42 mV from 0.6 V.
+     - Attempt 2, below.
+   * - Attempt 2: M3/M4 scaled with the tail (16 to 20 um) met
+       wake_mismatch (0.23 mV at ff_hot), but the wake after a long
+       power-down moved OUT by 60.3 mV at ss_hot against 60 mV.
+     - The larger mirror load changed the first stage's start from the
+       preset at EN_MAIN; with M3/M4 at 16 um and the same tail the figure
+       was 50.7 mV. Not traced further.
+     - Attempt 3, below.
+   * - Attempt 3: M3/M4 at 16 um, M6 from 200 to 160 um and the replica
+       MRN from 6.7 to 5.24 um met the crossover rows (7.42 and 6.90 MHz),
+       wake_mismatch (sample 9 at 5.86 mV) and long_pd (49.2 mV at
+       ss_hot), but in the clean-clone CI run the overshoot of a wake from
+       0 V reached 64.0 mV at OUT and 61.2 mV at the far end at ff_hot
+       (rows wake_over_out and wake_over_far, 60 mV; 24.6 mV on the landed
+       circuit).
+     - The 25 uA tail slews the Miller node at I_tail / Cc, about 20 V/us
+       at ff_hot, close to what M7 can give the line, so the wake leaves
+       Miller control; the smaller M6 raised the overshoot further (44.6 mV
+       with attempt 2). Not traced further.
+     - Not landed. The binding crossover needs both a smaller IB spread
+       and more nominal crossover at ss_cold without a faster slew at
+       ff_hot; a reference whose current tracks the corners less, or a
+       tail whose current does not follow the fast corner, was not tried.
    * - The NMOS devices of bias_core at four times their area (4/4 unit)
        slowed bias_start to 879 ns at ss_cold.
-     - MN4's gate charges through RNB (1 Mohm) from NB, and at four times
+     - MN4's gate charges through RNB (1 Mohm) from NB and at four times
        its area drew current from MN1 for about 600 ns; with RNB at
        250 kohm it still took 487 ns at tt. MN4 kept at the 2/2 unit
        while MN1 moved to 4/4 cut IB_NIC by 18% at tt and 30% at ss_cold.
-     - Not kept: the NMOS devices stay at the 2/2 unit.
-   * - With the 25 uA tail, wake_mismatch read 2.8 us at ff_hot in sample
-       9: the far end settled 6.42 mV from 0.6 V, outside the 1% band.
-     - Sample 9 carries about 5.9 mV of random offset at every corner. The
-       tail raised the mirror load's current density, so N0 no longer sat
-       where M6 puts N1 at 306 uA: the systematic part at ff_hot rose from
-       0.26 mV to 0.95 mV (whole bench, no mismatch) and added to it.
-     - M6 from 200 to 160 um, with the preset replica MRN from 6.7 to
-       5.24 um at the same density: 0.41 mV at ff_hot, and sample 9 settles
-       5.86 mV from 0.6 V and wakes in 1.14 us (signoff sim whole --corner
-       ff_hot --samples 10).
-   * - A first mend scaled M3/M4 with the tail (16 to 20 um), which met
-       wake_mismatch, but the wake after a long power-down then moved OUT
-       by 60.3 mV at ss_hot (59.0 at tt, 59.0 at ff_hot) against 60 mV.
-     - The larger mirror load changed the first stage's start from the
-       preset at EN_MAIN; with M3/M4 at 16 um and the same tail the figure
-       at ss_hot was 50.7 mV. The cause within the first stage was not
-       traced further.
-     - M3/M4 kept at 16 um and M6 resized instead (above): 49.2 mV at
-       ss_hot, 45.0 mV at tt (signoff sim long_pd, scratch copy).
+     - Not kept; the NMOS devices were not the main source of the spread.

@@ -684,6 +684,6 @@ the low-power wake (0.826 / 0.960 / 0.811 us at tt / ss_cold / ff_hot).
      - The crossover's mean minus three sigma fell to 4.95 MHz at ss_cold
        with LP high.
      - high
-     - MP1/MP2 at 12/6, a 25 uA tail and M6 at 160 um
+     - Open after three attempts, each of which broke another row
        (doc/design_failures.rst section 1.12).
      - rows ugb_3sigma, ugb_lp_3sigma

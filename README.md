@@ -100,8 +100,12 @@ _lp run the loop, settle and pd benches with `lp = 1` and the mode bench
 and raises it again at 5 us; a mode-change figure is the largest excursion
 from the value at the LP edge. These are the project's own rows: they take
 the specification's limits, except idd_lp, whose 0.40 mA is the plan's
-target for the low-power mode. Figures in bold are missed; those four rows
-stand open in `signoff/pending` (section 5). All figures come with the
+target for the low-power mode. The rows ending in _3sigma judge the loop
+bench's 30 fixed-seed mismatch samples at each corner as mean minus three
+sigma; their figures come from `signoff sim signoff/line_driver.toml loop
+--corner tt,ss_cold,ss_hot,ff_hot` on this revision's circuit, which the
+sign-off run repeats. Figures in bold are missed; those six rows stand open
+in `signoff/pending` (section 5). All figures come with the
 converter core extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
@@ -144,10 +148,10 @@ converter core extracted.
 | idd_lp: supply current, LP high (mA) | at most 0.40 at tt | 0.365 | 0.244 | 0.366 | 0.587 |
 | ipd_lp: power-down current at 125 C, LP high (uA) | at most 1 | 0.024 | 0.0087 | 0.0087 | 0.108 |
 | offset_lp: offset sigma, LP high, 30 samples a corner, stretch (mV) | at most 3 | 1.66 | 1.71 | 1.62 | 1.59 |
-| ugb_3sigma: crossover under mismatch, mean minus 3 sigma, 30 samples a corner (MHz) | at least 6 | 0.00 | 0.00 | 0.00 | 0.00 |
-| ugb_lp_3sigma: the same, LP high (MHz) | at least 6 | 0.00 | 0.00 | 0.00 | 0.00 |
-| pm_3sigma: main-loop margin under mismatch, mean minus 3 sigma, 30 samples a corner (deg) | at least 55 | 0.0 | 0.0 | 0.0 | 0.0 |
-| pm_lp_3sigma: the same, LP high (deg) | at least 55 | 0.0 | 0.0 | 0.0 | 0.0 |
+| ugb_3sigma: crossover under mismatch, mean minus 3 sigma, 30 samples a corner (MHz) | at least 6 | 7.89 | **5.13** | 6.68 | 11.23 |
+| ugb_lp_3sigma: the same, LP high (MHz) | at least 6 | 7.46 | **4.95** | 6.27 | 10.51 |
+| pm_3sigma: main-loop margin under mismatch, mean minus 3 sigma, 30 samples a corner (deg) | at least 55 | 77.3 | 81.7 | 81.1 | 71.0 |
+| pm_lp_3sigma: the same, LP high (deg) | at least 55 | 68.5 | 72.8 | 71.5 | 63.0 |
 | mode_to_run_out: OUT, LP falling (mV) | at most 6 | **13.8** | **18.2** | **12.3** | **13.0** |
 | mode_to_run_far: far end, LP falling (mV) | at most 6 | **11.8** | **15.6** | **11.5** | **11.3** |
 | mode_to_lp_out: OUT, LP rising (mV) | at most 6 | **19.4** | **20.9** | **18.9** | **19.3** |
@@ -271,17 +275,15 @@ corner:
 | mode_to_lp_far_mismatch (mV) | at most 6 | **14.6** | **18.9** | **16.1** | **12.7** |
 | mode_rdy_mismatch (share of VDD) | at least 0.9 | 1.00 | 1.00 | 1.00 | 1.00 |
 
-The stretch bandwidth of 10 MHz is missed by @STRETCHN@ of the 40 samples.
-Ten samples a corner reach only about 1.5 sigma, so this table does not
-show whether the binding 6 MHz holds under mismatch; the sign-off rows
-ugb_3sigma and ugb_lp_3sigma judge it as mean minus three sigma of 30
-samples a corner (section 2): @U3S@ MHz with LP low and @U3SLP@ MHz with LP
-high at ss_cold, the worst corner. Over 100 samples at ss_cold
-(`signoff sim signoff/line_driver.toml loop --corner ss_cold --samples
-100` on this revision), every sample keeps 6 MHz: the lowest are 7.17 MHz
-with LP low and 6.67 MHz with LP high, with a sigma of 7.5% and 6.9%, and
-mean minus three sigma 6.99 MHz and 6.52 MHz. Every one of the 40 samples misses the 6 mV
-of the mode-change rows. The offset sigma under mismatch (30
+The stretch bandwidth of 10 MHz is missed by 26 of the 40 samples. The
+worst of ten samples a corner reaches only about 1.5 sigma, so this table
+does not show that the binding 6 MHz holds under mismatch, and it does not:
+in wider draws the crossover misses 6 MHz at ss_cold in both modes. The
+sign-off rows ugb_3sigma and ugb_lp_3sigma judge it as mean minus three
+sigma of 30 samples a corner and are unmet at ss_cold, 5.13 MHz with LP low
+and 4.95 MHz with LP high (section 2), with the lowest of the 30 samples at
+6.04 and 5.76 MHz; they stand open in `signoff/pending`. Every one of the 40 samples misses
+the 6 mV of the mode-change rows. The offset sigma under mismatch (30
 samples a corner) is a row of the sign-off run itself, in the table above.
 
 `make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
@@ -575,10 +577,12 @@ and is not a sign-off. The rows and corners come from
 `signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
 are kept equal to the locked copies and never edited here.
 
-On this revision `signoff run signoff/line_driver.toml` gave SIGNOFF OPEN:
+On the previous revision `signoff run signoff/line_driver.toml` gave SIGNOFF OPEN:
 62 of 66 rows passed, and the four mode-change excursion rows
 (mode_to_run_out, mode_to_run_far, mode_to_lp_out, mode_to_lp_far) failed
-and stand in `signoff/pending` with their figures. This is not a sign-off.
+and stand in `signoff/pending` with their figures. This revision adds the
+rows ugb_3sigma, ugb_lp_3sigma, pm_3sigma and pm_lp_3sigma; the first two
+fail and stand open as well (section 5). This is not a sign-off.
 Its six planted faults were caught (section 2). `signoff run signoff/nic_core.toml` gave SIGNOFF PASS on the unchanged
 converter core. The open-item
 list also keeps figures of this project that are not met under keys of its
@@ -595,11 +599,12 @@ cannot release.
 
 ## 5. Limitations of this revision
 
+- The crossover under mismatch misses 6 MHz at ss_cold: mean minus three sigma of 30 fixed-seed samples is 5.13 MHz with LP low and 4.95 MHz with LP high (rows ugb_3sigma and ugb_lp_3sigma, open in `signoff/pending`). The crossover follows IB_MAIN, whose spread comes mostly from the beta multiplier's PMOS mirror, and the nominal 7.37 MHz at ss_cold lies about 1.5 sigma above the limit. Three attempts, a larger PMOS mirror with a 25 uA tail and then a resized mirror load or output device, met the rows (7.42 and 6.90 MHz) but each broke a row of the project's own (wake_mismatch, long_pd_float_out or wake_over_out), so none is in this revision (`doc/design_failures.rst`, section 1.12).
 - A mode change while awake moves OUT by 12.3 mV to 20.9 mV and the far end by 11.3 mV to 17.5 mV, against 6 mV, at every corner, with RDY high. The converter core is the landed one: EN_WARM opens its tie, closes its feet and starts its amplifier at once, and its fall undoes them at once; entering the low-power mode, most of the move comes at DARK, when the sense node rejoins the warm-up tap and the warm-up divider is switched back onto OUT. A core with a self-timed start and stop was built and drawn but failed rows once extracted (`doc/design_failures.rst`, section 1.10), so it is not in this revision. The four rows stand in `signoff/pending`.
 - The cancellation mode keeps the landed Miller capacitor, so its crossover is unchanged and ugb_stretch stays open; the smaller capacitor of the plan is left for a later revision.
 - The independent reading of this change (`doc/design_review.rst`, section 8) left open: the move at DARK (finding 38), NLOAD's late recovery in WARM at ss_cold (39), the short stay in the low-power mode in the mode bench (40), no measure of IB_NIC's settling after EN_WARM (41), the model's lack of a step at a mode change (42), a weak mode_rdy row and no per-sample check that a mismatch sample made its change (45), and PD during a change, which no bench covers (46).
-- IB_NIC is cut by MN10 in bias_core, and MN4's gate takes NB through RNB, about 1 Mohm, so that the switch does not kick IB_MAIN. Charging MN4's gate through RNB draws current from MN1 and makes the slow tail of the bias start; the start (bias_start, IB_MAIN to within 5%) is @BS@ over the corners, within its 500 ns limit. For that reason the NMOS devices of bias_core keep their 2/2 unit: at four times their area the start took 879 ns (`doc/design_failures.rst`, section 1.12).
-- The offset sigma is @OFS@ over the corners (30 fixed-seed samples a corner); it was 1.26 mV to 1.35 mV before the sequencer's netlist grew by about 1700 devices ahead of the analog blocks, which changes the draws of the samples; whether the circuit or the draws moved it was not separated.
+- IB_NIC is cut by MN10 in bias_core, and MN4's gate takes NB through RNB, about 1 Mohm, so that the switch does not kick IB_MAIN. The bias start measured by bias_start (IB_MAIN to within 5%) rose from 79 ns to 103 ns over the corners to 207 ns to 309 ns, within its 500 ns limit; the cause within the bias core was not traced.
+- The offset sigma rose from 1.26 mV to 1.35 mV over the corners to 1.59 mV to 1.71 mV (30 fixed-seed samples a corner). The sequencer's netlist grew by about 1700 devices ahead of the analog blocks in the netlist, which changes the draws of the samples; whether the circuit or the draws moved it was not separated.
 - The sequencer netlist, three times its former size, makes every bench of the whole macro about 2.5 times slower in CPU; the sign-off runs with KLU, which takes back about 40%.
 - Only the converter core is drawn. The bias, the main amplifier, the supply-good detector, the sequencer's power switch and the sequencer are simulated from their schematics, and the sequencer without its wire parasitics. The detector's 3 Mohm divider and 2.8 Mohm load of res_high_po are not drawn.
 - A wake after a long power-down still moves the line by 44.0 mV to 48.5 mV, about 12 mV inside the 60 mV rows. What remains is the sag of NLOAD after EN_MAIN and the footer's kick at EN_MAIN (finding 17), which were not changed.
@@ -611,9 +616,9 @@ cannot release.
 - VDD must not be switched off while another domain holds the line: the holder then drives 65 uA to 86 uA into the dead supply at 125 C (section 2.6, finding 24).
 - The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
 - Three rows of the project's own are missed at the crossings ss_low_cold and ss_low_hot, which CI does not run: the wake after a long power-down moves OUT by up to 83.3 mV against 60 mV, and the re-wake after 300 ns reaches 60.4 mV at ss_low_hot (section 2.3). Their causes were not analysed.
-- The stretch bandwidth of 10 MHz is met at tt and ff_hot and missed at ss_cold and ss_hot (@UGBS@).
-- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to @NICOFF@ at ss_cold (the datasheet, section 8). No row judges that state.
-- The real-number model misses its 5% goal at @MODELGOAL@, and wakes 7% to 12% early (section 2.4).
+- The stretch bandwidth of 10 MHz is met only at ff_hot and its crossings.
+- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to about 6.5 MHz at ss_cold (the datasheet, section 8). No row judges that state.
+- The real-number model misses its 5% goal at ss_hot (8.24%), and wakes 7% to 12% early (section 2.4).
 - The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings of the previous revision.
 - The sequencer's rail-up reset was last measured with the synthesised netlist that preceded the routed one, at about 1.3 V on the switched rail, in a transistor-level run of seq_power at tt made during design and not kept as a bench. The routed netlist adds an input buffer and a hold buffer on the reset path, and that figure has not been measured again. The supply-good detector now holds the reset until VDD is well above that level.
 - In three tt mismatch samples of the whole bench, run on a variant with a tenfold warm-up divider that was not kept, EN_NIC crossed 0.9 V for about 0.1 ns at PD release. It was not seen in the samples of the sign-off run, and its cause was not traced.
