@@ -681,7 +681,7 @@ the low-power wake (0.826 / 0.960 / 0.811 us at tt / ss_cold / ff_hot).
      - Fix or reason for none
      - Covered by
    * - 47
-     - The crossover's mean minus three sigma fell to 4.95 MHz at ss_cold
+     - The crossover's mean minus three sigma is 4.95 MHz at ss_cold
        with LP high.
      - high
      - Open after three attempts, each of which broke another row
