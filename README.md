@@ -547,13 +547,12 @@ Two commands do all the set-up on a fresh machine:
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
 On a clean clone of this revision with an empty HOME (commit 4843cb9, made
 before the last edits of this README, of `signoff/pending`'s reasons and of
-one word of the design review), `.ci/run` passed its 89 own tests, and the
-sign-off of line_driver judged 64 of 70 rows passed, with the four
-mode-change rows and ugb_3sigma, ugb_lp_3sigma failed and open (spec part
-2017 s). Its planted faults and the sign-off of nic_core were still running
-53 minutes after the start, alone on the machine, when this text was
-written, so its verdict and wall time are not given here; CI's wall time is
-over its 30-minute bar, which stands open in `signoff/pending` (ci_time).
+one word of the design review), `.ci/run` passed its 89 own tests and gave
+SIGNOFF OPEN for line_driver (64 of 70 rows; the four mode-change rows and
+ugb_3sigma, ugb_lp_3sigma failed and are open; 6 of 6 planted faults
+caught) and SIGNOFF PASS for nic_core, with no make error, in 3232 s of
+wall time alone on the machine. That is over the 30-minute bar of CI, which
+stands open in `signoff/pending` (ci_time).
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
 tables and curves, and runs the sign-off and mismatch runs again first when
