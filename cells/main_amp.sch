@@ -48,7 +48,7 @@ C {lab_pin.sym} 620 -380 0 1 {name=l13 lab=VSW}
 C {lab_pin.sym} 580 -350 0 0 {name=l14 lab=IBIAS}
 C {lab_pin.sym} 620 -320 0 1 {name=l15 lab=TS}
 C {lab_pin.sym} 620 -350 0 1 {name=l16 lab=VDD}
-T {tail, 2 units, 20 uA; sets slew at 9 V/us} 500 -300 0 0 0.2 0.2 {}
+T {tail, 2 units, 20 uA; sets slew at 11 V/us} 500 -300 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=M7 L=1 W=240 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 -380 0 1 {name=l17 lab=VSW}
@@ -107,11 +107,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l43 lab=VSS}
 T {about 2.3 kohm, puts the zero in the
 left half plane near 40 MHz} 1240 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 150 0 0 {name=CC W=32.2 L=32.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 150 0 0 {name=CC W=30.4 L=30.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 120 0 1 {name=l44 lab=NC}
 C {lab_pin.sym} 1200 180 0 1 {name=l45 lab=OUT}
-T {2.1 pF for 9.3 MHz crossover;
-bottom plate on OUT} 1240 130 0 0 0.2 0.2 {}
+T {1.87 pF for about 10.5 MHz crossover at tt, so that
+under mismatch it keeps 6 MHz at ss_cold in both
+modes; bottom plate on OUT} 1240 130 0 0 0.2 0.2 {}
 
 T {---- power-down ----} 1560 -760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -600 0 0 {name=MI1 L=0.35 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -674,14 +674,15 @@ and are given as tt / ss_cold / ss_hot / ff_hot.
      - Two folder suffixes, and one reader of a row per corner that takes
        the corner before a space or a comma.
 
-1.12 Crossover under mismatch, not mended in this revision
-----------------------------------------------------------
+1.12 Crossover under mismatch
+-----------------------------
 
-Figures from ``signoff sim signoff/line_driver.toml`` with fixed-seed
-mismatch, schematic bias and amplifier, extracted converter core, and from
-the sign-off runs of each attempt. None of the three attempts below is in
-this revision: its circuit is the landed one, and rows ugb_3sigma and
-ugb_lp_3sigma stand open in signoff/pending.
+Figures from ``signoff sim signoff/line_driver.toml loop`` with fixed-seed
+mismatch (schematic bias and amplifier, extracted converter core), from
+``signoff sim`` of the long_pd, rewake, whole and bias_start benches on
+scratch copies with the devices named, and from the sign-off runs of each
+attempt. Attempts 1 to 3 and the variants after them are not in this
+revision; the last row is its fix.
 
 .. list-table::
    :header-rows: 1
@@ -690,20 +691,20 @@ ugb_lp_3sigma stand open in signoff/pending.
    * - Failure
      - Cause
      - Fix
-   * - The crossover's mean minus three sigma over 30 samples is 5.13 MHz
-       at ss_cold with LP low and 4.95 MHz with LP high, against 6 MHz,
-       with the lowest sample at 6.04 and 5.76 MHz. make mismatch's worst
-       of ten samples (6.60 and 6.25 MHz) had passed, and no sign-off row
-       drew the crossover under mismatch.
+   * - On the landed circuit the crossover's mean minus three sigma over
+       30 samples was 5.13 MHz at ss_cold with LP low and 4.95 MHz with LP
+       high, against 6 MHz, with the lowest sample at 6.04 and 5.76 MHz.
+       make mismatch's worst of ten samples (6.60 and 6.25 MHz) had passed,
+       and no sign-off row drew the crossover under mismatch.
      - The crossover follows IB_MAIN, whose spread comes mostly from the
        beta multiplier's PMOS mirror MP1/MP2 (4/2): at four times that
        mirror's area alone the sigma at ss_cold fell from 10.3% to 6.9%,
        while the NMOS devices at four times their area left it at 10.7%;
        with an ideal IB_MAIN, attempt 2's amplifier alone gave 3.3% to 3.9%.
-       The nominal crossover at ss_cold, 7.37 MHz, lies about 1.5 sigma
+       The nominal crossover at ss_cold, 7.37 MHz, lay about 1.5 sigma
        above the limit.
      - Rows ugb_3sigma and ugb_lp_3sigma (with pm_3sigma, pm_lp_3sigma)
-       in the sign-off, 30 samples at each corner; open.
+       in the sign-off, 30 samples at each corner; the fix is the last row.
    * - Attempt 1: MP1/MP2 at 12/6 and the tail MT at 2.5 units (25 uA)
        met the rows (7.39 and 6.88 MHz; over 100 samples at ss_cold the
        lowest 7.14 and 6.65 MHz), but wake_mismatch read 2.8 us at ff_hot
@@ -741,4 +742,35 @@ ugb_lp_3sigma stand open in signoff/pending.
        its area drew current from MN1 for about 600 ns; with RNB at
        250 kohm it still took 487 ns at tt. MN4 kept at the 2/2 unit
        while MN1 moved to 4/4 cut IB_NIC by 18% at tt and 30% at ss_cold.
-     - Not kept; the NMOS devices were not the main source of the spread.
+     - Not kept. With MP1/MP2 at 12/6, RNB at 250 kohm and R1 at 54 um
+       the same NMOS devices gave 489 ns at ss_cold, and the crossover with
+       LP high 5.84 MHz as mean minus three sigma at ss_cold (sigma 5.0%).
+   * - The tail mirror MB/MT and with it M7 and the replica MRP at
+       L = 2 um (W kept, or W/L a quarter of the landed), with MP1/MP2 at
+       12/6: the crossover's sigma at ss_cold fell to 4.9% and 4.7% over 30
+       samples, but the wake after a long power-down moved OUT by 68.5 mV
+       and 69.2 mV at ff_hot (rows long_pd_*, 60 mV).
+     - In the long_pd waveform at ff_hot of the quarter-W/L variant (with
+       CC at 31.1 um) N1 fell to 0.32 V at EN_MAIN against 0.45 V on the
+       landed circuit, and OUT dipped to 0.535 V: the longer mirror comes
+       up more slowly when VSW rises. Not traced further.
+     - Not kept; the mirror stays at L = 1 um.
+   * - MP1/MP2 at 12/6 with CC at 31.0 um met the rows over 30 samples
+       (6.47 and 6.12 MHz at ss_cold), but over 100 samples at ss_cold the
+       lowest sample with LP high was 5.92 MHz.
+     - Over 100 samples the sigma at ss_cold was 7.6% and 7.2%, against
+       6.0% and 5.6% over the first 30.
+     - CC a little smaller, below.
+   * - Fix of this revision.
+     - MP1/MP2 at 12/6 (nine times the area) take most of the reference's
+       spread out, and CC at 30.4 um (1.87 pF at typical, from 2.10 pF)
+       raises the crossover by about 10% at ss_cold, where PM and the wake
+       at ff_hot still had room.
+     - In the sign-off run of this revision ugb_3sigma and ugb_lp_3sigma
+       give 6.70 and 6.31 MHz at ss_cold (tt 9.33 / 8.66, ss_hot 7.93 /
+       7.27, ff_hot 12.43 / 11.48 MHz). Over 100 samples at ss_cold every
+       sample keeps 6 MHz (lowest 6.49 and 6.11 MHz), with mean minus three
+       sigma at 6.32 and 5.96 MHz. The rows that lost most room: pm_lp_3sigma
+       58.9 deg and wake_over_out 40.2 mV at ff_hot (63.0 deg and 24.6 mV
+       before), long_pd_float_out 51.3 mV at tt (worst 48.3 mV before),
+       model_settle 12.88% at ss_hot (8.24%); bias_start is 188 to 236 ns.

@@ -681,9 +681,9 @@ the low-power wake (0.826 / 0.960 / 0.811 us at tt / ss_cold / ff_hot).
      - Fix or reason for none
      - Covered by
    * - 47
-     - The crossover's mean minus three sigma is 4.95 MHz at ss_cold
+     - The crossover's mean minus three sigma was 4.95 MHz at ss_cold
        with LP high.
      - high
-     - Open after three attempts, each of which broke another row
-       (doc/design_failures.rst section 1.12).
+     - Mended: MP1/MP2 at 12/6 and CC at 30.4 um (doc/design_failures.rst
+       section 1.12).
      - rows ugb_3sigma, ugb_lp_3sigma

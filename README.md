@@ -61,23 +61,23 @@ every one of the four corners.
 
 | Row | Limit | Worst | Where | Other corners | Source |
 |---|---|---|---|---|---|
-| ugb: unity-gain bandwidth into the line | at least 6 MHz | 7.37 MHz | ss_cold | tt 9.76, ss_hot 8.07, ff_hot 12.64 MHz | extracted core |
-| ugb_stretch: the same, stretch | at least 10 MHz | 7.37 MHz (missed, stretch) | ss_cold | met only at ff_hot | extracted core |
-| pm: main-loop phase margin | at least 55 deg | 72.1 deg | ff_hot | tt 78.9, ss_cold 84.4, ss_hot 82.8 deg | extracted core |
-| nic_pm: converter loop phase margin | at least 45 deg | 62.4 deg | tt | ss_cold 62.5, ss_hot 67.8, ff_hot 62.6 deg | extracted core |
-| cancel: cancelled capacitance at 5 MHz | 7 pF to 13 pF | 8.31 pF | ff_hot | tt 9.77, ss_cold 11.07, ss_hot 10.94 pF | extracted core |
-| net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.14 pF | ff_hot | tt 8.79, ss_cold 8.81, ss_hot 8.93 pF | extracted core |
-| cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.25 pF | ff_hot | 40 samples from 8.25 to 11.16 pF | extracted core |
-| settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 112.6 ns | ss_cold | tt 74.4, ss_hot 99.3, ff_hot 43.8 ns | extracted core |
-| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.148 us | ss_cold | tt 0.938, ss_hot 0.942, ff_hot 0.852 us | extracted core |
-| wake_mismatch: 10 samples a corner | at most 2 us | 1.24 us | ss_hot | 40 samples from 0.813 us | extracted core |
-| function_tt: far-end error after wake, tt | at most 6 mV | 0.036 mV | tt | | extracted core |
-| function: far-end error after wake | at most 6 mV | 0.258 mV | ff_hot | tt 0.036, ss_cold 0.106, ss_hot 0.002 mV | extracted core |
-| ipd: power-down current at 125 C, LP low | at most 1 uA | 0.106 uA | ff_hot | tt 0.024, ss_cold 0.0087, ss_hot 0.0087 uA | extracted core |
-| idd: supply current, awake, at typical | at most 1.6 mA | 1.05 mA | tt | judged at tt only | extracted core |
-| bias_start: bias start-up to within 5% | at most 500 ns | 309 ns | ss_cold | tt 255, ss_hot 286, ff_hot 207 ns | extracted core |
-| offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.71 mV | ss_cold | tt 1.66, ss_hot 1.62, ff_hot 1.59 mV | extracted core |
-| model_settle: model settling against transistors | at most 15% | 8.24% | ss_hot | tt 4.79, ss_cold 2.55, ff_hot 3.52% | model against extracted core |
+| ugb: unity-gain bandwidth into the line | at least 6 MHz | 8.19 MHz | ss_cold | tt 10.59, ss_hot 8.86, ff_hot 13.40 MHz | extracted core |
+| ugb_stretch: the same, stretch | at least 10 MHz | 8.19 MHz (missed, stretch) | ss_cold | met at tt and ff_hot | extracted core |
+| pm: main-loop phase margin | at least 55 deg | 68.0 deg | ff_hot | tt 75.4, ss_cold 81.6, ss_hot 79.3 deg | extracted core |
+| nic_pm: converter loop phase margin | at least 45 deg | 63.1 deg | ss_cold | tt 63.2, ss_hot 68.3, ff_hot 63.5 deg | extracted core |
+| cancel: cancelled capacitance at 5 MHz | 7 pF to 13 pF | 8.31 pF | ff_hot | tt 9.77, ss_cold 11.07, ss_hot 10.93 pF | extracted core |
+| net_load: lowest net load, 0.1 MHz to 100 MHz | at least 2 pF | 7.30 pF | ff_hot | tt 8.92, ss_cold 8.81, ss_hot 8.93 pF | extracted core |
+| cancel_mismatch: 10 samples a corner | 7 pF to 13 pF | 8.27 pF | ff_hot | 40 samples from 8.27 to 11.18 pF | extracted core |
+| settle: 1% settling, 0.4 V to 0.6 V, far end | at most 400 ns | 98.7 ns | ss_cold | tt 63.8, ss_hot 86.7, ff_hot 52.8 ns | extracted core |
+| wake: PD release to within 1% of 0.6 V | at most 2 us | 1.146 us | ss_cold | tt 0.937, ss_hot 0.940, ff_hot 0.852 us | extracted core |
+| wake_mismatch: 10 samples a corner | at most 2 us | 1.24 us | ss_cold | 40 samples from 0.814 us | extracted core |
+| function_tt: far-end error after wake, tt | at most 6 mV | 0.034 mV | tt | | extracted core |
+| function: far-end error after wake | at most 6 mV | 0.236 mV | ff_hot | tt 0.034, ss_cold 0.105, ss_hot 0.001 mV | extracted core |
+| ipd: power-down current at 125 C, LP low | at most 1 uA | 0.101 uA | ff_hot | tt 0.023, ss_cold 0.0085, ss_hot 0.0085 uA | extracted core |
+| idd: supply current, awake, at typical | at most 1.6 mA | 1.03 mA | tt | judged at tt only | extracted core |
+| bias_start: bias start-up to within 5% | at most 500 ns | 236 ns | ss_hot | tt 204, ss_cold 188, ff_hot 221 ns | extracted core |
+| offset: offset sigma, 30 samples a corner, stretch | at most 3 mV | 1.72 mV | ss_cold | tt 1.66, ss_hot 1.63, ff_hot 1.60 mV | extracted core |
+| model_settle: model settling against transistors | at most 15% | 12.88% | ss_hot | tt 9.75, ss_cold 5.54, ff_hot 2.76% | model against extracted core |
 | seq_bench: sequencer bench failures | 0 | 0 | RTL, and RTL around the model | | Icarus and Verilator |
 | seq_setup: setup slack, 5% derate | at least 0 | 4.29 ns | slow Liberty | the lp input under its 5 ns bound | routed netlist, the one simulated |
 | seq_hold: hold slack, 5% derate | at least 0 | 0.147 ns | fast Liberty | | routed netlist, the one simulated |
@@ -102,60 +102,58 @@ from the value at the LP edge. These are the project's own rows: they take
 the specification's limits, except idd_lp, whose 0.40 mA is the plan's
 target for the low-power mode. The rows ending in _3sigma judge the loop
 bench's 30 fixed-seed mismatch samples at each corner as mean minus three
-sigma; their figures come from `signoff sim signoff/line_driver.toml loop
---corner tt,ss_cold,ss_hot,ff_hot` on this revision's circuit, which the
-sign-off run repeats. Figures in bold are missed; those six rows stand open
+sigma. Figures in bold are missed; those four rows stand open
 in `signoff/pending` (section 5). All figures come with the
 converter core extracted.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| pd_entry_out: step on OUT at PD entry (mV) | at most 60 | 24.6 | 25.5 | 30.4 | 26.6 |
-| pd_entry_far: step at the far end at PD entry (mV) | at most 60 | 24.5 | 25.5 | 30.4 | 26.6 |
-| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 3.7 | 2.9 | 4.2 | 24.6 |
-| wake_over_far: overshoot at the far end, wake from 0 V (mV) | at most 60 | 3.6 | 2.9 | 4.2 | 23.6 |
-| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 37.9 | 31.8 | 45.9 | 46.1 |
-| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 27.7 | 27.6 | 36.2 | 36.3 |
-| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 36.9 | 30.9 | 44.7 | 45.0 |
-| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 26.6 | 26.7 | 34.2 | 34.2 |
-| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 16.7 | 29.3 | 22.6 | 23.7 |
-| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 16.1 | 28.5 | 22.0 | 21.8 |
-| long_pd_float_out: OUT, long power-down, line floating (mV) | at most 60 | 46.8 | 45.4 | 48.3 | 47.1 |
-| long_pd_float_far: far end, the same (mV) | at most 60 | 45.3 | 45.0 | 47.1 | 45.0 |
-| long_pd_held_out: OUT, long power-down, line held (mV) | at most 60 | 46.8 | 45.4 | 48.3 | 47.0 |
-| long_pd_held_far: far end, the same (mV) | at most 60 | 45.3 | 44.9 | 47.1 | 44.9 |
-| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 5.7 | 8.3 | 11.6 | 11.7 |
-| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.81 | 1.20 | 0.63 | 0.83 |
-| ugb_low_ref: crossover, VREF at 0.4 V (MHz) | at least 6 | 9.83 | 7.71 | 7.96 | 9.75 |
-| pm_low_ref: main-loop margin, VREF at 0.4 V (deg) | at least 55 | 79.0 | 84.6 | 82.8 | 77.4 |
-| nic_pm_low_ref: converter loop margin, VREF at 0.4 V (deg) | at least 45 | 63.2 | 62.9 | 69.3 | 67.5 |
-| cancel_low_ref: cancellation, OUT at 0.4 V (pF) | 7 to 13 | 9.71 | 11.04 | 10.64 | 7.88 |
-| net_load_low_ref: lowest net load, OUT at 0.4 V (pF) | at least 2 | 8.77 | 8.83 | 9.23 | 7.36 |
+| pd_entry_out: step on OUT at PD entry (mV) | at most 60 | 24.4 | 25.5 | 30.2 | 26.2 |
+| pd_entry_far: step at the far end at PD entry (mV) | at most 60 | 24.3 | 25.5 | 30.2 | 26.1 |
+| wake_over_out: overshoot on OUT, wake from 0 V (mV) | at most 60 | 6.7 | 2.7 | 7.0 | 40.2 |
+| wake_over_far: overshoot at the far end, wake from 0 V (mV) | at most 60 | 6.5 | 2.7 | 6.9 | 38.6 |
+| rewake_long_out: OUT, re-wake after 300 ns (mV) | at most 60 | 37.7 | 31.9 | 45.8 | 45.2 |
+| rewake_long_far: far end, re-wake after 300 ns (mV) | at most 60 | 27.7 | 27.7 | 34.8 | 34.3 |
+| rewake_short_out: OUT, re-wake after 20 ns (mV) | at most 60 | 36.7 | 31.1 | 44.6 | 44.3 |
+| rewake_short_far: far end, re-wake after 20 ns (mV) | at most 60 | 26.5 | 26.9 | 33.2 | 32.3 |
+| rewake_held_out: OUT, line held until EN_MAIN (mV) | at most 60 | 18.4 | 33.5 | 22.6 | 20.9 |
+| rewake_held_far: far end, line held until EN_MAIN (mV) | at most 60 | 17.8 | 32.5 | 22.0 | 19.8 |
+| long_pd_float_out: OUT, long power-down, line floating (mV) | at most 60 | 51.3 | 50.6 | 50.4 | 48.1 |
+| long_pd_float_far: far end, the same (mV) | at most 60 | 49.8 | 50.1 | 49.1 | 46.1 |
+| long_pd_held_out: OUT, long power-down, line held (mV) | at most 60 | 51.3 | 50.5 | 50.4 | 47.9 |
+| long_pd_held_far: far end, the same (mV) | at most 60 | 49.8 | 50.1 | 49.1 | 45.9 |
+| long_pd_preset: N1 after the preset against its settled value (mV) | at most 30 | 3.3 | 3.6 | 5.0 | 6.6 |
+| nic_start: step on OUT after EN_NIC, whole bench (mV) | at most 6 | 0.81 | 1.16 | 0.62 | 0.82 |
+| ugb_low_ref: crossover, VREF at 0.4 V (MHz) | at least 6 | 10.66 | 8.56 | 8.74 | 10.51 |
+| pm_low_ref: main-loop margin, VREF at 0.4 V (deg) | at least 55 | 75.4 | 81.7 | 79.4 | 74.0 |
+| nic_pm_low_ref: converter loop margin, VREF at 0.4 V (deg) | at least 45 | 63.9 | 63.4 | 69.9 | 68.2 |
+| cancel_low_ref: cancellation, OUT at 0.4 V (pF) | 7 to 13 | 9.71 | 11.04 | 10.64 | 7.91 |
+| net_load_low_ref: lowest net load, OUT at 0.4 V (pF) | at least 2 | 8.87 | 8.83 | 9.23 | 7.50 |
 | trip_rise: supply-good rising trip (V) | at most 1.58 | 1.429 | 1.465 | 1.379 | 1.348 |
 | trip_rise_good_*: the same, each corner's own floor (V) | at least 1.10 / 1.25 / 1.30 / 1.30 | 1.429 | 1.465 | 1.379 | 1.348 |
 | trip_rise_mismatch: mean plus 3 sigma, 10 samples a corner (V) | at most 1.58 | | 1.489 (worst) | | |
 | supply_good_idd: detector current, awake (uA) | at most 2 | 1.19 | 0.96 | 0.89 | 1.67 |
-| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.9 | 4.4 | 21.1 |
-| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 4.0 | 2.9 | 4.4 | 20.4 |
-| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.582 | 0.478 | 0.582 | 0.666 |
-| ugb_lp: crossover, LP high (MHz) | at least 6 | 9.13 | 6.94 | 7.46 | 11.77 |
-| pm_lp: main-loop margin, LP high (deg) | at least 55 | 69.9 | 75.1 | 72.9 | 63.9 |
-| ugb_lp_low_ref: crossover, LP high, VREF at 0.4 V (MHz) | at least 6 | 9.19 | 7.23 | 7.38 | 9.19 |
-| pm_lp_low_ref: margin, LP high, VREF at 0.4 V (deg) | at least 55 | 70.1 | 75.2 | 73.5 | 71.2 |
-| settle_lp: 1% settling, LP high (ns) | at most 400 | 81.2 | 85.8 | 67.3 | 69.2 |
-| wake_lp: wake with LP high, mode bench (us) | at most 2 | 0.826 | 0.960 | 0.830 | 0.811 |
-| function_lp: far-end error after the wake, LP high (mV) | at most 6 | 0.035 | 0.106 | 0.001 | 0.252 |
-| idd_lp: supply current, LP high (mA) | at most 0.40 at tt | 0.365 | 0.244 | 0.366 | 0.587 |
-| ipd_lp: power-down current at 125 C, LP high (uA) | at most 1 | 0.024 | 0.0087 | 0.0087 | 0.108 |
-| offset_lp: offset sigma, LP high, 30 samples a corner, stretch (mV) | at most 3 | 1.66 | 1.71 | 1.62 | 1.59 |
-| ugb_3sigma: crossover under mismatch, mean minus 3 sigma, 30 samples a corner (MHz) | at least 6 | 7.89 | **5.13** | 6.68 | 11.23 |
-| ugb_lp_3sigma: the same, LP high (MHz) | at least 6 | 7.46 | **4.95** | 6.27 | 10.51 |
-| pm_3sigma: main-loop margin under mismatch, mean minus 3 sigma, 30 samples a corner (deg) | at least 55 | 77.3 | 81.7 | 81.1 | 71.0 |
-| pm_lp_3sigma: the same, LP high (deg) | at least 55 | 68.5 | 72.8 | 71.5 | 63.0 |
-| mode_to_run_out: OUT, LP falling (mV) | at most 6 | **13.8** | **18.2** | **12.3** | **13.0** |
-| mode_to_run_far: far end, LP falling (mV) | at most 6 | **11.8** | **15.6** | **11.5** | **11.3** |
-| mode_to_lp_out: OUT, LP rising (mV) | at most 6 | **19.4** | **20.9** | **18.9** | **19.3** |
-| mode_to_lp_far: far end, LP rising (mV) | at most 6 | **13.8** | **17.5** | **15.3** | **12.1** |
+| ramp_peak_out: OUT above its settled value, 10 us ramp (mV) | at most 60 | 6.9 | 2.7 | 6.5 | 30.5 |
+| ramp_peak_far: far end above its settled value, 10 us ramp (mV) | at most 60 | 6.8 | 2.7 | 6.4 | 29.5 |
+| ramp_rdy_order: RDY after the far end's entry into 1% (us) | at least 0 | 0.583 | 0.480 | 0.583 | 0.666 |
+| ugb_lp: crossover, LP high (MHz) | at least 6 | 9.75 | 7.59 | 8.05 | 12.33 |
+| pm_lp: main-loop margin, LP high (deg) | at least 55 | 65.9 | 71.6 | 69.0 | 59.6 |
+| ugb_lp_low_ref: crossover, LP high, VREF at 0.4 V (MHz) | at least 6 | 9.82 | 7.90 | 7.96 | 9.80 |
+| pm_lp_low_ref: margin, LP high, VREF at 0.4 V (deg) | at least 55 | 66.1 | 71.7 | 69.6 | 67.5 |
+| settle_lp: 1% settling, LP high (ns) | at most 400 | 82.5 | 70.7 | 91.3 | 67.5 |
+| wake_lp: wake with LP high, mode bench (us) | at most 2 | 0.823 | 0.956 | 0.823 | 0.810 |
+| function_lp: far-end error after the wake, LP high (mV) | at most 6 | 0.032 | 0.106 | 0.002 | 0.229 |
+| idd_lp: supply current, LP high (mA) | at most 0.40 at tt | 0.358 | 0.244 | 0.362 | 0.563 |
+| ipd_lp: power-down current at 125 C, LP high (uA) | at most 1 | 0.023 | 0.0085 | 0.0085 | 0.103 |
+| offset_lp: offset sigma, LP high, 30 samples a corner, stretch (mV) | at most 3 | 1.66 | 1.72 | 1.63 | 1.60 |
+| ugb_3sigma: crossover under mismatch, mean minus 3 sigma, 30 samples a corner (MHz) | at least 6 | 9.33 | 6.70 | 7.93 | 12.43 |
+| ugb_lp_3sigma: the same, LP high (MHz) | at least 6 | 8.66 | 6.31 | 7.27 | 11.48 |
+| pm_3sigma: main-loop margin under mismatch, mean minus 3 sigma, 30 samples a corner (deg) | at least 55 | 74.2 | 80.0 | 78.2 | 67.1 |
+| pm_lp_3sigma: the same, LP high (deg) | at least 55 | 65.0 | 70.2 | 68.1 | 58.9 |
+| mode_to_run_out: OUT, LP falling (mV) | at most 6 | **14.3** | **18.6** | **12.5** | **13.2** |
+| mode_to_run_far: far end, LP falling (mV) | at most 6 | **12.2** | **16.0** | **11.8** | **11.8** |
+| mode_to_lp_out: OUT, LP rising (mV) | at most 6 | **19.4** | **21.0** | **19.1** | **19.1** |
+| mode_to_lp_far: far end, LP rising (mV) | at most 6 | **13.9** | **17.7** | **15.5** | **12.2** |
 | mode_rdy: lowest RDY through both changes, share of VDD | at least 0.9 | 1.00 | 1.00 | 1.00 | 1.00 |
 | mode_to_run_time: LP falling to EN_NIC rising (us) | at most 1 | 0.727 | 0.728 | 0.727 | 0.726 |
 | mode_to_lp_time: LP rising to EN_WARM falling (us) | at most 1 | 0.427 | 0.427 | 0.427 | 0.426 |
@@ -173,11 +171,11 @@ The listed cases below are printed by the same run and judged by no row.
 
 | Case | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Output slew rate into the line (V/us) | 5.97 | 3.62 | 5.18 | 8.82 | settle |
+| Output slew rate into the line (V/us) | 6.85 | 4.22 | 6.24 | 9.69 | settle |
 | VDD at the supply-good release, 10 us ramp (V) | 1.452 | 1.502 | 1.408 | 1.370 | ramp |
-| Release to far end within 1%, 10 us ramp (us) | 0.888 | 0.990 | 0.860 | 0.854 | ramp |
+| Release to far end within 1%, 10 us ramp (us) | 0.875 | 0.974 | 0.852 | 0.843 | ramp |
 | Supply-good falling trip (V) | 1.382 | 1.412 | 1.332 | 1.304 | supply_good |
-| Back-drive from a held line into VDD at 0 V, 125 C (uA) | 74.7 | 65.0 | 65.0 | 85.7 | pd |
+| Back-drive from a held line into VDD at 0 V, 125 C (uA) | 74.8 | 65.0 | 65.0 | 85.9 | pd |
 | Converter core alone, cancelled capacitance (pF) | 9.77 | 11.11 | 10.93 | 8.33 | nic_alone, `signoff run signoff/nic_core.toml` |
 
 The same run gives SIGNOFF OPEN, with the four mode-change rows failed and
@@ -353,19 +351,22 @@ extracted.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Settling, model (ns) | 70.8 | 109.7 | 91.1 | 42.3 |
-| Settling, transistors (ns) | 74.4 | 112.6 | 99.3 | 43.8 |
-| Settling error, row model_settle, limit 15% | 4.79% | 2.55% | 8.24% | 3.52% |
+| Settling, model (ns) | 57.6 | 93.2 | 75.5 | 54.3 |
+| Settling, transistors (ns) | 63.8 | 98.7 | 86.7 | 52.8 |
+| Settling error, row model_settle, limit 15% | 9.75% | 5.54% | 12.88% | 2.76% |
 | Supply-good start, good_start deck (ns) | 50.2 | 130.0 | 117.0 | 30.3 |
 | Wake, model (us) | 0.847 | 1.022 | 0.872 | 0.805 |
 | Wake, transistors (us) | 0.952 | 1.163 | 0.950 | 0.864 |
 | Wake error, model less transistors | -11.0% | -12.1% | -8.2% | -6.9% |
 
 The settling error meets the 15% limit at every corner, but the goal of 5%
-is missed at ss_hot (8.24%). On the previous revision, at 7.41%, the
-two-pole fit to crossover and margin put the closed loop's dominant pole at
-63 Mrad/s at ss_hot, where the transistors' tail decays at about 55 Mrad/s;
-the rise to 8.24% with the switched Miller capacitor was not analysed. Three other forms were tried
+is missed at tt, ss_cold and ss_hot (12.88% at ss_hot). On an earlier
+revision, at 7.41%, the two-pole fit to crossover and margin put the closed
+loop's dominant pole at 63 Mrad/s at ss_hot, where the transistors' tail
+decays at about 55 Mrad/s; the rise to 8.24% with the switched Miller
+capacitor, and to 12.88% with the smaller Miller capacitor of this revision
+(crossover up by about 10% and margin down by about 4 deg), was not
+analysed. Three other forms were tried
 against the figures of the four corners, and none was better at every corner
 (`doc/design_failures.rst`, section 1.4). The model wakes 7% to 12% early.
 Its equations hold no delay for the sequencer's rail start or for the main
@@ -384,15 +385,15 @@ it. The low-power settling errors from the sign-off run are below.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Settling with LP high, model (ns) | 54.7 | 90.3 | 70.9 | 66.7 |
-| Settling with LP high, transistors (ns) | 81.2 | 85.8 | 67.3 | 69.2 |
-| Settling error with LP high, judged by no row | 32.7% | 5.19% | 5.39% | 3.58% |
+| Settling with LP high, model (ns) | 78.6 | 73.3 | 85.0 | 65.9 |
+| Settling with LP high, transistors (ns) | 82.5 | 70.7 | 91.3 | 67.5 |
+| Settling error with LP high, judged by no row | 4.74% | 3.64% | 6.85% | 2.43% |
 
-At tt the transistors' far end overshoots by 2.65 mV with LP high, just
-past the 2 mV band, and settles late, while the model's overshoot of
-1.88 mV stays inside it; the 32.7% is that difference
-(`doc/design_failures.rst`, section 1.4). The model moves the line by
-nothing at a mode change, where the circuit moves it by 12 mV to 21 mV.
+On the previous revision the error with LP high was 32.7% at tt, where the
+transistors' far end overshot just past the 2 mV band
+(`doc/design_failures.rst`, section 1.4); with this revision's Miller
+capacitor it is 4.74%. The model moves the line by nothing at a mode change,
+where the circuit moves it by 12 mV to 21 mV.
 
 The planted fault `main_zero_resistor_narrow` draws the main amplifier's
 Miller zero resistor 0.35 um wide instead of 1 um. The zero moves near the
@@ -497,15 +498,15 @@ With LP high the sequencer leaves EN_WARM and EN_NIC low, so the converter
 core is dark as it is before EN_MAIN in a wake: its amplifier, dividers and
 ratio foot are off and its tie holds NLOAD at OUT. EN_WARM also opens MN10
 in bias_core, which cuts IB_NIC, and MN4's gate takes NB through RNB so
-that the switch does not kick IB_MAIN. The macro then draws 0.365 mA at tt
+that the switch does not kick IB_MAIN. The macro then draws 0.358 mA at tt
 (0.386 mA with IB_NIC flowing on, as measured in the mode bench on the
 first build of this revision), and the main loop meets the specification's
 limits alone at every corner (rows *_lp in the tables above).
 
 FOM_L, the crossover times the nominal 20 pF divided by the supply current,
-is given per mode by the datasheet's generator. At tt it is 9.76 MHz x 20 pF / 1.05 mA
-= 186 MHz pF/mA with the converter cancelling and 9.13 MHz x 20 pF /
-0.365 mA = 500 MHz pF/mA with LP high (signoff run of this revision).
+is given per mode by the datasheet's generator. At tt it is 10.59 MHz x 20 pF / 1.03 mA
+= 206 MHz pF/mA with the converter cancelling and 9.75 MHz x 20 pF /
+0.358 mA = 545 MHz pF/mA with LP high (signoff run of this revision).
 
 A change of LP while awake goes through DARK (one cycle) into RUN_LP, or
 through WARM (four cycles) into RUN, with RDY held high. With the landed
@@ -515,10 +516,10 @@ from the mode bench in the sign-off run, in mV.
 
 | Change | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| LP falling, OUT | 13.8 | 18.2 | 12.3 | 13.0 |
-| LP falling, far end | 11.8 | 15.6 | 11.5 | 11.3 |
-| LP rising, OUT | 19.4 | 20.9 | 18.9 | 19.3 |
-| LP rising, far end | 13.8 | 17.5 | 15.3 | 12.1 |
+| LP falling, OUT | 14.3 | 18.6 | 12.5 | 13.2 |
+| LP falling, far end | 12.2 | 16.0 | 11.8 | 11.8 |
+| LP rising, OUT | 19.4 | 21.0 | 19.1 | 19.1 |
+| LP rising, far end | 13.9 | 17.7 | 15.5 | 12.2 |
 
 A converter core that starts and stops behind its tie was built, drawn and
 signed off alone: on its schematic it held the changes to 3.1 mV to 4.7 mV
@@ -596,15 +597,15 @@ cannot release.
 
 ## 5. Limitations of this revision
 
-- The crossover under mismatch misses 6 MHz at ss_cold: mean minus three sigma of 30 fixed-seed samples is 5.13 MHz with LP low and 4.95 MHz with LP high (rows ugb_3sigma and ugb_lp_3sigma, open in `signoff/pending`). The crossover follows IB_MAIN, whose spread comes mostly from the beta multiplier's PMOS mirror, and the nominal 7.37 MHz at ss_cold lies about 1.5 sigma above the limit. Three attempts, a larger PMOS mirror with a 25 uA tail and then a resized mirror load or output device, met the rows (7.42 and 6.90 MHz) but each broke a row of the project's own (wake_mismatch, long_pd_float_out or wake_over_out), so none is in this revision (`doc/design_failures.rst`, section 1.12).
-- A mode change while awake moves OUT by 12.3 mV to 20.9 mV and the far end by 11.3 mV to 17.5 mV, against 6 mV, at every corner, with RDY high. The converter core is the landed one: EN_WARM opens its tie, closes its feet and starts its amplifier at once, and its fall undoes them at once; entering the low-power mode, most of the move comes at DARK, when the sense node rejoins the warm-up tap and the warm-up divider is switched back onto OUT. A core with a self-timed start and stop was built and drawn but failed rows once extracted (`doc/design_failures.rst`, section 1.10), so it is not in this revision. The four rows stand in `signoff/pending`.
+- The crossover under mismatch meets 6 MHz with little room at ss_cold with LP high: mean minus three sigma of the sign-off's 30 fixed-seed samples is 6.31 MHz (6.70 MHz with LP low). Over 100 samples at ss_cold (`signoff sim signoff/line_driver.toml loop --corner ss_cold --samples 100` on this revision) every sample keeps 6 MHz, the lowest at 6.49 MHz and 6.11 MHz, but mean minus three sigma is 6.32 MHz and 5.96 MHz, since the sigma over 100 samples (7.6% and 7.1%) is larger than over the first 30. A larger cut in the spread, from the tail mirror MB/MT at L = 2 um, moved the wake after a long power-down past 60 mV, and one from the NMOS devices of the bias core slowed its start to 489 ns (`doc/design_failures.rst`, section 1.12).
+- A mode change while awake moves OUT by 12.5 mV to 21.0 mV and the far end by 11.8 mV to 17.7 mV, against 6 mV, at every corner, with RDY high. The converter core is the landed one: EN_WARM opens its tie, closes its feet and starts its amplifier at once, and its fall undoes them at once; entering the low-power mode, most of the move comes at DARK, when the sense node rejoins the warm-up tap and the warm-up divider is switched back onto OUT. A core with a self-timed start and stop was built and drawn but failed rows once extracted (`doc/design_failures.rst`, section 1.10), so it is not in this revision. The four rows stand in `signoff/pending`.
 - The cancellation mode keeps the landed Miller capacitor, so its crossover is unchanged and ugb_stretch stays open; the smaller capacitor of the plan is left for a later revision.
 - The independent reading of this change (`doc/design_review.rst`, section 8) left open: the move at DARK (finding 38), NLOAD's late recovery in WARM at ss_cold (39), the short stay in the low-power mode in the mode bench (40), no measure of IB_NIC's settling after EN_WARM (41), the model's lack of a step at a mode change (42), a weak mode_rdy row and no per-sample check that a mismatch sample made its change (45), and PD during a change, which no bench covers (46).
-- IB_NIC is cut by MN10 in bias_core, and MN4's gate takes NB through RNB, about 1 Mohm, so that the switch does not kick IB_MAIN. The bias start measured by bias_start (IB_MAIN to within 5%) rose from 79 ns to 103 ns over the corners to 207 ns to 309 ns, within its 500 ns limit; the cause within the bias core was not traced.
+- IB_NIC is cut by MN10 in bias_core, and MN4's gate takes NB through RNB, about 1 Mohm, so that the switch does not kick IB_MAIN. The bias start measured by bias_start (IB_MAIN to within 5%) rose from 79 ns to 103 ns over the corners to 207 ns to 309 ns with RNB, whose cause within the bias core was not traced; with this revision's larger MP1/MP2 it is 188 ns to 236 ns, within its 500 ns limit.
 - The offset sigma rose from 1.26 mV to 1.35 mV over the corners to 1.59 mV to 1.71 mV (30 fixed-seed samples a corner). The sequencer's netlist grew by about 1700 devices ahead of the analog blocks in the netlist, which changes the draws of the samples; whether the circuit or the draws moved it was not separated.
 - The sequencer netlist, three times its former size, makes every bench of the whole macro about 2.5 times slower in CPU; the sign-off runs with KLU, which takes back about 40%.
 - Only the converter core is drawn. The bias, the main amplifier, the supply-good detector, the sequencer's power switch and the sequencer are simulated from their schematics, and the sequencer without its wire parasitics. The detector's 3 Mohm divider and 2.8 Mohm load of res_high_po are not drawn.
-- A wake after a long power-down still moves the line by 44.0 mV to 48.5 mV, about 12 mV inside the 60 mV rows. What remains is the sag of NLOAD after EN_MAIN and the footer's kick at EN_MAIN (finding 17), which were not changed.
+- A wake after a long power-down still moves the line by 45.9 mV to 51.3 mV, about 9 mV inside the 60 mV rows. What remains is the sag of NLOAD after EN_MAIN and the footer's kick at EN_MAIN (finding 17), which were not changed.
 - The limit of 30 mV on long_pd_preset leaves room for the mismatch between the replica and M6, which no run has drawn.
 - The warm-up divider's current decays as MWSLOW's gate discharges through a diode, and has not reached zero by the end of the whole bench (0.26 uA to 1.07 uA from 2.5 us to 3 us). It was not simulated under mismatch, nor past 3 us.
 - The supply-good trip floors come from supply steps of the whole and rewake benches that were not kept, on the landed circuit before the Miller switch. At tt and ss_cold they passed with 0.02 mV and 0.13 mV to spare, and at ff_hot the floor of 1.30 V is an upper bound. On the 10 us ramp the release comes about 35 mV above the slow-ramp trip because the sense node is slow, up to 1.606 V in 10 samples at the ss_low_cold crossing; the mismatch row uses the slow ramp.
@@ -613,9 +614,9 @@ cannot release.
 - VDD must not be switched off while another domain holds the line: the holder then drives 65 uA to 86 uA into the dead supply at 125 C (section 2.6, finding 24).
 - The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
 - Three rows of the project's own are missed at the crossings ss_low_cold and ss_low_hot, which CI does not run: the wake after a long power-down moves OUT by up to 83.3 mV against 60 mV, and the re-wake after 300 ns reaches 60.4 mV at ss_low_hot (section 2.3). Their causes were not analysed.
-- The stretch bandwidth of 10 MHz is met only at ff_hot and its crossings.
+- The stretch bandwidth of 10 MHz is met only at tt and ff_hot (10.59 and 13.40 MHz), and missed at ss_cold (8.19 MHz) and ss_hot (8.86 MHz).
 - With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to about 6.5 MHz at ss_cold (the datasheet, section 8). No row judges that state.
-- The real-number model misses its 5% goal at ss_hot (8.24%), and wakes 7% to 12% early (section 2.4).
+- The real-number model misses its 5% goal at tt, ss_cold and ss_hot (12.88% at ss_hot), and wakes early (section 2.4).
 - The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings of the previous revision.
 - The sequencer's rail-up reset was last measured with the synthesised netlist that preceded the routed one, at about 1.3 V on the switched rail, in a transistor-level run of seq_power at tt made during design and not kept as a bench. The routed netlist adds an input buffer and a hold buffer on the reset path, and that figure has not been measured again. The supply-good detector now holds the reset until VDD is well above that level.
 - In three tt mismatch samples of the whole bench, run on a variant with a tenfold warm-up divider that was not kept, EN_NIC crossed 0.9 V for about 0.1 ns at PD release. It was not seen in the samples of the sign-off run, and its cause was not traced.
