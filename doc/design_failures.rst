@@ -774,3 +774,12 @@ revision; the last row is its fix.
        58.9 deg and wake_over_out 40.2 mV at ff_hot (63.0 deg and 24.6 mV
        before), long_pd_float_out 51.3 mV at tt (worst 48.3 mV before),
        model_settle 12.88% at ss_hot (8.24%); bias_start is 188 to 236 ns.
+   * - After the fix, make crossings (outside CI) gives 64.1 mV at OUT
+       for the wake with the line held until EN_MAIN at ss_low_cold
+       (rewake_held_out, 60 mV; 59.0 mV before), and 92.2 and 86.4 mV for
+       the wake after a long power-down at ss_low_cold and ss_low_hot
+       (85.1 and 77.5 mV before).
+     - Not analysed. These crossings have low resistors and capacitors,
+       where the crossover is highest (14.1 MHz at ss_low_cold with VREF
+       at 0.4 V).
+     - None in this revision; open in signoff/pending (long_pd_crossings).

@@ -16,8 +16,9 @@ goes through the sequencer's states DARK or WARM. In this revision a change
 while awake moves the line by 12 mV to 21 mV, against the 6 mV that would
 keep it inside the 1% band, so those four rows are open (section 5).
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst); on this revision it
-still holds the previous revision's text (section 3).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst); on this revision its
+curves are new but its text still holds the previous revision's figures
+(section 3).
 
 ## 1. Block diagram
 
@@ -253,36 +254,38 @@ caught by cancel_core.
 `make mismatch` runs the settle, nic_loop, loop and mode benches with 10
 fixed-seed samples at each of the four corners, with the converter core
 extracted, and the loop and settle benches also with LP high. It was run on
-this revision (`make mismatch SIM_JOBS=4`). Worst sample of each row per
+this revision (`make mismatch SIM_JOBS=5`). Worst sample of each row per
 corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| settle_mismatch (ns) | at most 400 | 77.7 | 123 | 103 | 44.7 |
-| ugb_mismatch (MHz) | at least 6 | 9.14 | 6.60 | 7.59 | 12.17 |
-| ugb_stretch_mismatch (MHz) | at least 10 | 9.14 (missed) | 6.60 (missed) | 7.59 (missed) | 12.17 |
-| pm_mismatch (deg) | at least 55 | 78.4 | 83.5 | 82.2 | 71.7 |
-| nic_pm_mismatch (deg) | at least 45 | 59.4 | 59.5 | 66.2 | 60.4 |
-| settle_lp_mismatch (ns) | at most 400 | 87.1 | 93.8 | 69.8 | 71.5 |
-| ugb_lp_mismatch (MHz) | at least 6 | 8.58 | 6.25 | 7.06 | 11.36 |
-| pm_lp_mismatch (deg) | at least 55 | 69.4 | 74.3 | 72.4 | 63.6 |
-| wake_lp_mismatch (us) | at most 2 | 0.832 | 0.977 | 0.937 | 0.843 |
-| mode_to_run_out_mismatch (mV) | at most 6 | **15.3** | **19.6** | **14.2** | **13.1** |
-| mode_to_run_far_mismatch (mV) | at most 6 | **12.7** | **17.0** | **12.7** | **11.6** |
-| mode_to_lp_out_mismatch (mV) | at most 6 | **20.2** | **22.3** | **19.7** | **20.1** |
-| mode_to_lp_far_mismatch (mV) | at most 6 | **14.6** | **18.9** | **16.1** | **12.7** |
+| settle_mismatch (ns) | at most 400 | 67.2 | 106 | 89.9 | 54.7 |
+| ugb_mismatch (MHz) | at least 6 | 10.10 | 7.61 | 8.49 | 13.04 |
+| ugb_stretch_mismatch (MHz) | at least 10 | 10.10 | 7.61 (missed) | 8.49 (missed) | 13.04 |
+| pm_mismatch (deg) | at least 55 | 75.0 | 81.0 | 78.9 | 67.6 |
+| nic_pm_mismatch (deg) | at least 45 | 60.6 | 60.2 | 66.9 | 61.6 |
+| settle_lp_mismatch (ns) | at most 400 | 85.5 | 98.3 | 94.7 | 69.0 |
+| ugb_lp_mismatch (MHz) | at least 6 | 9.33 | 7.09 | 7.75 | 12.01 |
+| pm_lp_mismatch (deg) | at least 55 | 65.3 | 70.8 | 68.4 | 59.2 |
+| wake_lp_mismatch (us) | at most 2 | 0.850 | 0.967 | 0.927 | 0.847 |
+| mode_to_run_out_mismatch (mV) | at most 6 | **15.6** | **19.5** | **14.7** | **13.4** |
+| mode_to_run_far_mismatch (mV) | at most 6 | **13.0** | **16.9** | **13.0** | **12.0** |
+| mode_to_lp_out_mismatch (mV) | at most 6 | **20.6** | **22.5** | **19.8** | **20.1** |
+| mode_to_lp_far_mismatch (mV) | at most 6 | **14.7** | **18.8** | **16.2** | **12.8** |
 | mode_rdy_mismatch (share of VDD) | at least 0.9 | 1.00 | 1.00 | 1.00 | 1.00 |
 
-The stretch bandwidth of 10 MHz is missed by 26 of the 40 samples. The
-worst of ten samples a corner reaches only about 1.5 sigma, so this table
-does not show that the binding 6 MHz holds under mismatch, and it does not:
-in wider draws the crossover misses 6 MHz at ss_cold in both modes. The
-sign-off rows ugb_3sigma and ugb_lp_3sigma judge it as mean minus three
-sigma of 30 samples a corner and are unmet at ss_cold, 5.13 MHz with LP low
-and 4.95 MHz with LP high (section 2), with the lowest of the 30 samples at
-6.04 and 5.76 MHz; they stand open in `signoff/pending`. Every one of the 40 samples misses
-the 6 mV of the mode-change rows. The offset sigma under mismatch (30
-samples a corner) is a row of the sign-off run itself, in the table above.
+The stretch bandwidth of 10 MHz is missed by 20 of the 40 samples, all at
+ss_cold and ss_hot. The worst of ten samples a corner reaches only about 1.5
+sigma, so this table alone does not show that the binding 6 MHz holds under
+mismatch. The sign-off rows ugb_3sigma and ugb_lp_3sigma judge it as mean
+minus three sigma of 30 samples a corner: 6.70 MHz with LP low and 6.31 MHz
+with LP high at ss_cold (section 2). Over 100 samples at ss_cold (`signoff
+sim signoff/line_driver.toml loop --corner ss_cold --samples 100` on this
+revision) every sample keeps 6 MHz, the lowest at 6.49 and 6.11 MHz, with
+mean minus three sigma at 6.32 and 5.96 MHz (section 5). Every one of the 40
+samples misses the 6 mV of the mode-change rows. The offset sigma under
+mismatch (30 samples a corner) is a row of the sign-off run itself, in the
+table above.
 
 `make crossings` runs the loop, nic_loop, nic_ac, settle, bias_start,
 offset, whole, pd, rewake, long_pd, supply_good, ramp and mode benches at the
@@ -293,44 +296,48 @@ capacitors, and ss transistors with low resistors and capacitors at 1.62 V,
 cold and hot (ss_low_cold, ss_low_hot). Its configuration joins those
 corners with the project's own rows, less the rows drawn to named corners,
 so the table below gives the own rows; it was run on this revision
-(`make crossings SIM_JOBS=4`).
+(`make crossings SIM_JOBS=2`, alongside the sign-off run).
 
 | Figure | ff_cold | ff_hot_low | ss_low_cold | ss_low_hot |
 |---|---|---|---|---|
-| Crossover at VREF = 0.4 V (MHz) | 12.73 | 9.41 | 12.84 | 12.67 |
-| Converter loop margin at VREF = 0.4 V (deg) | 58.5 | 67.4 | 52.5 | 60.9 |
-| Step on OUT after EN_NIC (mV) | 0.88 | 0.63 | 1.22 | 0.66 |
-| Step on OUT at PD entry (mV) | 20.8 | 28.9 | 35.9 | 36.3 |
-| Overshoot on OUT, fresh wake (mV) | 5.2 | 22.7 | 3.4 | 12.2 |
-| OUT, re-wake after 300 ns (mV) | 32.3 | 48.0 | 51.6 | 53.9 |
-| Far end, re-wake after 300 ns (mV) | 23.4 | 38.9 | 49.3 | 40.0 |
-| OUT, re-wake after 20 ns (mV) | 31.6 | 47.0 | 50.6 | 52.5 |
-| OUT, line held until EN_MAIN (mV) | 25.0 | 25.2 | 59.0 | 49.5 |
-| OUT, long power-down, line floating (mV) | 44.7 | 48.9 | **85.1 (missed)** | **77.5 (missed)** |
-| OUT, long power-down, line held (mV) | 44.7 | 48.9 | **84.9 (missed)** | **77.2 (missed)** |
+| Crossover at VREF = 0.4 V (MHz) | 13.61 | 10.21 | 14.11 | 13.81 |
+| Converter loop margin at VREF = 0.4 V (deg) | 59.4 | 68.0 | 53.0 | 61.5 |
+| Step on OUT after EN_NIC (mV) | 0.85 | 0.63 | 1.20 | 0.65 |
+| Step on OUT at PD entry (mV) | 20.5 | 28.6 | 36.1 | 36.3 |
+| Overshoot on OUT, fresh wake (mV) | 8.6 | 34.6 | 5.6 | 17.8 |
+| OUT, re-wake after 300 ns (mV) | 32.1 | 47.5 | 56.0 | 53.9 |
+| Far end, re-wake after 300 ns (mV) | 23.3 | 36.5 | 53.5 | 46.7 |
+| OUT, re-wake after 20 ns (mV) | 31.4 | 46.5 | 54.9 | 52.6 |
+| OUT, line held until EN_MAIN (mV) | 29.0 | 24.7 | **64.1 (missed)** | 57.7 |
+| Far end, line held until EN_MAIN (mV) | 27.3 | 23.8 | **61.8 (missed)** | 55.1 |
+| OUT, long power-down, line floating (mV) | 50.1 | 51.2 | **92.2 (missed)** | **86.4 (missed)** |
+| OUT, long power-down, line held (mV) | 50.0 | 51.0 | **92.1 (missed)** | **86.0 (missed)** |
 | Supply-good rising trip (V) | 1.480 | 1.348 | 1.549 | 1.492 |
 | Supply-good current (uA) | 1.57 | 1.53 | 1.16 | 1.27 |
-| Far end above settled, 10 us ramp (mV) | 5.4 | 20.2 | 3.9 | 11.0 |
-| RDY after the far end's entry, 10 us ramp (us) | 0.595 | 0.665 | 0.605 | 0.669 |
-| Crossover, LP high (MHz) | 11.82 | 11.05 | 11.52 | 12.12 |
-| Main-loop margin, LP high (deg) | 66.7 | 63.8 | 66.9 | 63.5 |
-| Crossover, LP high, VREF at 0.4 V (MHz) | 11.95 | 8.86 | 12.00 | 11.78 |
-| Main-loop margin, LP high, VREF at 0.4 V (deg) | 66.8 | 70.6 | 66.9 | 64.8 |
-| 1% settling, LP high (ns) | 70.6 | 73.0 | 72.8 | 67.7 |
-| Wake, LP high (us) | 0.806 | 0.817 | 0.916 | 0.915 |
-| Far-end error after the wake, LP high (mV) | 0.046 | 0.173 | 0.072 | 0.076 |
-| Power-down current at 125 C, LP high (uA) | 0.108 | 0.093 | 0.0086 | 0.0086 |
-| OUT, LP falling (mV) | **14.4** | **12.7** | **20.8** | **13.6** |
-| Far end, LP falling (mV) | **11.5** | **11.5** | **14.8** | **10.6** |
-| OUT, LP rising (mV) | **18.0** | **21.1** | **25.3** | **23.6** |
-| Far end, LP rising (mV) | **10.5** | **15.2** | **19.2** | **17.1** |
+| Far end above settled, 10 us ramp (mV) | 8.6 | 29.0 | 5.9 | 15.9 |
+| RDY after the far end's entry, 10 us ramp (us) | 0.595 | 0.665 | 0.606 | 0.669 |
+| Crossover, LP high (MHz) | 12.48 | 11.73 | 12.50 | 13.03 |
+| Main-loop margin, LP high (deg) | 62.6 | 59.6 | 63.1 | 59.3 |
+| Crossover, LP high, VREF at 0.4 V (MHz) | 12.62 | 9.51 | 13.00 | 12.67 |
+| Main-loop margin, LP high, VREF at 0.4 V (deg) | 62.8 | 67.1 | 63.0 | 60.7 |
+| 1% settling, LP high (ns) | 69.3 | 70.5 | 69.8 | 64.5 |
+| Wake, LP high (us) | 0.825 | 0.816 | 0.914 | 0.916 |
+| Far-end error after the wake, LP high (mV) | 0.043 | 0.164 | 0.072 | 0.076 |
+| Power-down current at 125 C, LP high (uA) | 0.103 | 0.089 | 0.0085 | 0.0085 |
+| OUT, LP falling (mV) | **14.7** | **13.1** | **21.2** | **14.1** |
+| Far end, LP falling (mV) | **11.9** | **11.8** | **15.2** | **10.9** |
+| OUT, LP rising (mV) | **17.8** | **21.3** | **25.6** | **24.0** |
+| Far end, LP rising (mV) | **10.5** | **15.4** | **19.4** | **17.4** |
 
 Every low-power row is met at the crossings. Besides the mode-change rows,
 which are missed everywhere, the wake after a long power-down is missed at
-ss_low_cold and ss_low_hot (85.1 mV and 77.5 mV at OUT against 60 mV), as on
-the previous revision, whose causes were not analysed. The re-wake after a
-300 ns pulse at ss_low_hot, missed on the previous revision with 60.4 mV,
-gives 53.9 mV on this one. The supply-good trip at ss_low_cold (1.549 V)
+ss_low_cold and ss_low_hot (92.2 mV and 86.4 mV at OUT against 60 mV; 85.1
+and 77.5 mV on the previous revision), and the wake with the line held
+until EN_MAIN now misses at ss_low_cold (64.1 mV at OUT, 61.8 mV at the far
+end; 59.0 mV at OUT on the previous revision). The smaller Miller capacitor
+of this revision raises the crossover and the slew at these low-RC
+crossings; the causes of the misses were not analysed, and they stand open
+in `signoff/pending` (long_pd_crossings). The supply-good trip at ss_low_cold (1.549 V)
 was lowered for these crossings; design review case 34 gives the figures
 before.
 
@@ -546,24 +553,23 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/line_driver.toml` and `signoff/nic_core.toml`, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
-On a clean clone of this revision with an empty HOME (commit 4843cb9, made
-before the last edits of this README, of `signoff/pending`'s reasons and of
-one word of the design review), `.ci/run` passed its 89 own tests and gave
-SIGNOFF OPEN for line_driver (64 of 70 rows; the four mode-change rows and
-ugb_3sigma, ugb_lp_3sigma failed and are open; 6 of 6 planted faults
-caught) and SIGNOFF PASS for nic_core, with no make error, in 3232 s of
-wall time alone on the machine. That is over the 30-minute bar of CI, which
-stands open in `signoff/pending` (ci_time).
+On a clean clone of this revision's circuit with an empty HOME (commit
+943380d; the commits after it change only the README, `doc/` and
+`signoff/pending`'s reasons), `.ci/run` passed its 89 own tests and gave
+SIGNOFF OPEN for line_driver (66 of 70 rows; the four mode-change rows
+failed and are open; 6 of 6 planted faults caught) and SIGNOFF PASS for
+nic_core, with no make error, in 5410 s of wall time while `make mismatch`
+and the datasheet's runs shared the machine (spec part 3834 s, planted
+faults 1428 s). That is over the 30-minute bar of CI, which stands open in
+`signoff/pending` (ci_time).
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
 tables and curves, and runs the sign-off and mismatch runs again first when
-they are older than the sources. On this revision its template and
-generators were changed to give every table per mode, but
-`doc/datasheet.rst` was not written again: its extra runs were stopped to
-leave the machine to the CI run, so the committed text is still that of the
-previous revision. The curves of the loop gain, cancellation, step, wake and
-mode changes were made on this revision (`python3 doc/datasheet_plots.py`,
-tt); the power-down curve is the previous revision's. `make layout` draws the converter core into
+they are older than the sources. On this revision the curves were written by `python3 doc/datasheet_plots.py`
+(tt), but `doc/datasheet.rst` was not written again: `python3
+doc/datasheet.py`, started after `make mismatch`, had not finished its extra
+runs when this revision was committed, so the text still holds the previous
+revision's figures; the README's tables above are this revision's. `make layout` draws the converter core into
 `build/layout/`.
 
 ## 4. Sign-off
@@ -575,23 +581,27 @@ and is not a sign-off. The rows and corners come from
 `signoff/line_driver.limits.toml` and `signoff/nic_core.limits.toml`, which
 are kept equal to the locked copies and never edited here.
 
-On the previous revision `signoff run signoff/line_driver.toml` gave SIGNOFF OPEN:
-62 of 66 rows passed, and the four mode-change excursion rows
-(mode_to_run_out, mode_to_run_far, mode_to_lp_out, mode_to_lp_far) failed
-and stand in `signoff/pending` with their figures. This revision adds the
-rows ugb_3sigma, ugb_lp_3sigma, pm_3sigma and pm_lp_3sigma; the first two
-fail and stand open as well (section 5). This is not a sign-off.
-Its six planted faults were caught (section 2). `signoff run signoff/nic_core.toml` gave SIGNOFF PASS on the unchanged
-converter core. The open-item
+On this revision `signoff run signoff/line_driver.toml`, run in the
+checkout while `make crossings` shared the machine, judged 70 rows: 66
+passed, and the four mode-change excursion rows (mode_to_run_out,
+mode_to_run_far, mode_to_lp_out, mode_to_lp_far) failed and stand in
+`signoff/pending` with their figures. The rows ugb_3sigma and ugb_lp_3sigma,
+open on the previous revision, are met and have left the list. That run
+found that the patch of the planted fault main_miller_halved no longer
+applied to the resized Miller capacitor, and caught the other five faults;
+the patch was made again for 30.4 um, and the clean-clone CI run (section 3)
+judged all six. This is not a sign-off. `signoff run signoff/nic_core.toml`
+gave SIGNOFF PASS on the unchanged converter core in that CI run. The open-item
 list also keeps figures of this project that are not met under keys of its
-own: the stretch bandwidth (ugb_stretch, 7.37 MHz at ss_cold against
+own: the stretch bandwidth (ugb_stretch, 8.19 MHz at ss_cold against
 10 MHz, a stretch row that is printed and gates nothing), the model's 5%
 settling goal (model_settle_goal, section 2.4), and the misses of `make
 crossings` and `make mismatch` (section 2.3).
 
-`signoff run signoff/nic_core.toml --release` gave SIGNOFF PASS on this
-revision. `signoff run signoff/line_driver.toml --release` was not run on
-this revision, for lack of time (the configuration takes about 40 minutes on
+`signoff run signoff/nic_core.toml --release` gave SIGNOFF PASS on the
+previous revision, whose converter core is this one's, and was not run again.
+`signoff run signoff/line_driver.toml --release` was not run on
+this revision, for lack of time (the configuration takes about an hour on
 this machine while other runs share it); with four rows failed and open it
 cannot release.
 
@@ -613,7 +623,7 @@ cannot release.
 - No bench drops the supply below the falling trip while the macro is awake.
 - VDD must not be switched off while another domain holds the line: the holder then drives 65 uA to 86 uA into the dead supply at 125 C (section 2.6, finding 24).
 - The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
-- Three rows of the project's own are missed at the crossings ss_low_cold and ss_low_hot, which CI does not run: the wake after a long power-down moves OUT by up to 83.3 mV against 60 mV, and the re-wake after 300 ns reaches 60.4 mV at ss_low_hot (section 2.3). Their causes were not analysed.
+- Rows of the project's own are missed at the crossings ss_low_cold and ss_low_hot, which CI does not run: the wake after a long power-down moves OUT by up to 92.2 mV against 60 mV, and the wake with the line held until EN_MAIN reaches 64.1 mV at ss_low_cold (section 2.3). Their causes were not analysed.
 - The stretch bandwidth of 10 MHz is met only at tt and ff_hot (10.59 and 13.40 MHz), and missed at ss_cold (8.19 MHz) and ss_hot (8.86 MHz).
 - With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to about 6.5 MHz at ss_cold (the datasheet, section 8). No row judges that state.
 - The real-number model misses its 5% goal at tt, ss_cold and ss_hot (12.88% at ss_hot), and wakes early (section 2.4).
