@@ -362,9 +362,9 @@ extracted.
 | Settling, transistors (ns) | 63.8 | 98.7 | 86.7 | 52.8 |
 | Settling error, row model_settle, limit 15% | 9.75% | 5.54% | 12.88% | 2.76% |
 | Supply-good start, good_start deck (ns) | 50.2 | 130.0 | 117.0 | 30.3 |
-| Wake, model (us) | 0.847 | 1.022 | 0.872 | 0.805 |
-| Wake, transistors (us) | 0.952 | 1.163 | 0.950 | 0.864 |
-| Wake error, model less transistors | -11.0% | -12.1% | -8.2% | -6.9% |
+| Wake, model (us) | 0.830 | 0.985 | 0.849 | 0.826 |
+| Wake, transistors (us) | 0.937 | 1.146 | 0.940 | 0.852 |
+| Wake error, model less transistors | -11.4% | -14.1% | -9.6% | -3.0% |
 
 The settling error meets the 15% limit at every corner, but the goal of 5%
 is missed at tt, ss_cold and ss_hot (12.88% at ss_hot). On an earlier
@@ -375,7 +375,7 @@ capacitor, and to 12.88% with the smaller Miller capacitor of this revision
 (crossover up by about 10% and margin down by about 4 deg), was not
 analysed. Three other forms were tried
 against the figures of the four corners, and none was better at every corner
-(`doc/design_failures.rst`, section 1.4). The model wakes 7% to 12% early.
+(`doc/design_failures.rst`, section 1.4). The model wakes 3% to 14% early (model_wake bench, run by the datasheet's generator on this revision).
 Its equations hold no delay for the sequencer's rail start or for the main
 amplifier's preset, and how much each of them adds was not analysed. The
 wake error is printed, and no row judges it.
@@ -625,7 +625,7 @@ cannot release.
 - The reference cannot be followed below about 0.15 V at the hot corners (section 2.6, finding 29).
 - Rows of the project's own are missed at the crossings ss_low_cold and ss_low_hot, which CI does not run: the wake after a long power-down moves OUT by up to 92.2 mV against 60 mV, and the wake with the line held until EN_MAIN reaches 64.1 mV at ss_low_cold (section 2.3). Their causes were not analysed.
 - The stretch bandwidth of 10 MHz is met only at tt and ff_hot (10.59 and 13.40 MHz), and missed at ss_cold (8.19 MHz) and ss_hot (8.86 MHz).
-- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to about 6.5 MHz at ss_cold (the datasheet, section 8). No row judges that state.
+- With the converter disabled, as between EN_MAIN and EN_NIC, the crossover falls to 7.14 MHz at ss_cold (loop_nic_off bench, run by the datasheet's generator on this revision). No row judges that state.
 - The real-number model misses its 5% goal at tt, ss_cold and ss_hot (12.88% at ss_hot), and wakes early (section 2.4).
 - The bias currents follow the process: IB_MAIN runs from 10.6 uA (ff_cold) to 16.5 uA (ss_low_hot) at the crossings of the previous revision.
 - The sequencer's rail-up reset was last measured with the synthesised netlist that preceded the routed one, at about 1.3 V on the switched rail, in a transistor-level run of seq_power at tt made during design and not kept as a bench. The routed netlist adds an input buffer and a hold buffer on the reset path, and that figure has not been measured again. The supply-good detector now holds the reset until VDD is well above that level.
