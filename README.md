@@ -16,9 +16,9 @@ goes through the sequencer's states DARK or WARM. In this revision a change
 while awake moves the line by 12 mV to 21 mV, against the 6 mV that would
 keep it inside the 1% band, so those four rows are open (section 5).
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst); on this revision its
-curves are new but its text still holds the previous revision's figures
-(section 3).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). On this revision its
+curves are new, but its text is of the revision before the low-power mode and
+has no LP pin (section 3).
 
 ## 1. Block diagram
 
@@ -568,8 +568,9 @@ tables and curves, and runs the sign-off and mismatch runs again first when
 they are older than the sources. On this revision the curves were written by `python3 doc/datasheet_plots.py`
 (tt), but `doc/datasheet.rst` was not written again: `python3
 doc/datasheet.py`, started after `make mismatch`, had not finished its extra
-runs when this revision was committed, so the text still holds the previous
-revision's figures; the README's tables above are this revision's. `make layout` draws the converter core into
+runs when this revision was committed, so its text is of the revision
+before the low-power mode and has no LP pin; the README's tables above are
+this revision's. `make layout` draws the converter core into
 `build/layout/`.
 
 ## 4. Sign-off
@@ -609,7 +610,6 @@ cannot release.
 
 - The crossover under mismatch meets 6 MHz with little room at ss_cold with LP high: mean minus three sigma of the sign-off's 30 fixed-seed samples is 6.31 MHz (6.70 MHz with LP low). Over 100 samples at ss_cold (`signoff sim signoff/line_driver.toml loop --corner ss_cold --samples 100` on this revision) every sample keeps 6 MHz, the lowest at 6.49 MHz and 6.11 MHz, but mean minus three sigma is 6.32 MHz and 5.96 MHz, since the sigma over 100 samples (7.6% and 7.1%) is larger than over the first 30. A larger cut in the spread, from the tail mirror MB/MT at L = 2 um, moved the wake after a long power-down past 60 mV, and one from the NMOS devices of the bias core slowed its start to 489 ns (`doc/design_failures.rst`, section 1.12).
 - A mode change while awake moves OUT by 12.5 mV to 21.0 mV and the far end by 11.8 mV to 17.7 mV, against 6 mV, at every corner, with RDY high. The converter core is the landed one: EN_WARM opens its tie, closes its feet and starts its amplifier at once, and its fall undoes them at once; entering the low-power mode, most of the move comes at DARK, when the sense node rejoins the warm-up tap and the warm-up divider is switched back onto OUT. A core with a self-timed start and stop was built and drawn but failed rows once extracted (`doc/design_failures.rst`, section 1.10), so it is not in this revision. The four rows stand in `signoff/pending`.
-- The cancellation mode keeps the landed Miller capacitor, so its crossover is unchanged and ugb_stretch stays open; the smaller capacitor of the plan is left for a later revision.
 - The independent reading of this change (`doc/design_review.rst`, section 8) left open: the move at DARK (finding 38), NLOAD's late recovery in WARM at ss_cold (39), the short stay in the low-power mode in the mode bench (40), no measure of IB_NIC's settling after EN_WARM (41), the model's lack of a step at a mode change (42), a weak mode_rdy row and no per-sample check that a mismatch sample made its change (45), and PD during a change, which no bench covers (46).
 - IB_NIC is cut by MN10 in bias_core, and MN4's gate takes NB through RNB, about 1 Mohm, so that the switch does not kick IB_MAIN. The bias start measured by bias_start (IB_MAIN to within 5%) rose from 79 ns to 103 ns over the corners to 207 ns to 309 ns with RNB, whose cause within the bias core was not traced; with this revision's larger MP1/MP2 it is 188 ns to 236 ns, within its 500 ns limit.
 - The offset sigma rose from 1.26 mV to 1.35 mV over the corners to 1.59 mV to 1.71 mV (30 fixed-seed samples a corner). The sequencer's netlist grew by about 1700 devices ahead of the analog blocks in the netlist, which changes the draws of the samples; whether the circuit or the draws moved it was not separated.
