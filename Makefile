@@ -104,12 +104,13 @@ mismatch: deps all
 
 # The wake on a 100 us supply ramp at tt, which is too long for CI. The
 # locked corners are joined with the benches and cells of the sign-off
-# configuration and the slow ramp's own bench.
+# configuration and the slow ramp's own bench. Its one run costs about
+# 68 minutes of CPU, more than twice the tools' time-out of 30 minutes.
 RAMP_SLOW_OUT := $(BUILD)/signoff/ramp_slow
 
 ramp_slow: deps all
 	@mkdir -p $(BUILD)/ramp_slow
-	{ awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; cat tb/ramp_slow.toml; } > $(BUILD)/ramp_slow/ramp_slow.toml
+	{ echo 'patience = 6'; awk '/^\[\[spec\]\]/ {exit} {print}' $(LIMITS); sed -n '/^\[spice\]/,/^# planted faults/p' $(CONFIG) | sed '$$d'; cat tb/ramp_slow.toml; } > $(BUILD)/ramp_slow/ramp_slow.toml
 	signoff validate $(BUILD)/ramp_slow/ramp_slow.toml
 	signoff sim $(BUILD)/ramp_slow/ramp_slow.toml ramp_slow --corner tt --samples 0 -j 1 --out $(RAMP_SLOW_OUT)
 

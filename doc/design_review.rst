@@ -687,3 +687,22 @@ the low-power wake (0.826 / 0.960 / 0.811 us at tt / ss_cold / ff_hot).
      - Mended: MP1/MP2 at 12/6 and CC at 30.4 um (doc/design_failures.rst
        section 1.12).
      - rows ugb_3sigma, ugb_lp_3sigma
+
+10. Datasheet
+=============
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 48
+     - The datasheet's text was that of the revision before the low-power
+       mode: no LP pin, no DARK or WARM state, older figures.
+     - medium
+     - Written again by make datasheet from this revision's runs.
+     - make datasheet

@@ -16,9 +16,7 @@ goes through the sequencer's states DARK or WARM. In this revision a change
 while awake moves the line by 12 mV to 21 mV, against the 6 mV that would
 keep it inside the 1% band, so those four rows are open (section 5).
 
-The datasheet is [doc/datasheet.rst](doc/datasheet.rst). On this revision its
-curves are new, but its text is of the revision before the low-power mode and
-has no LP pin (section 3).
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1. Block diagram
 
@@ -565,12 +563,10 @@ faults 1428 s). That is over the 30-minute bar of CI, which stands open in
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
 tables and curves, and runs the sign-off and mismatch runs again first when
-they are older than the sources. On this revision the curves were written by `python3 doc/datasheet_plots.py`
-(tt), but `doc/datasheet.rst` was not written again: `python3
-doc/datasheet.py`, started after `make mismatch`, had not finished its extra
-runs when this revision was committed, so its text is of the revision
-before the low-power mode and has no LP pin; the README's tables above are
-this revision's. `make layout` draws the converter core into
+they are older than the sources. On this revision `doc/datasheet.rst` was
+written by `python3 doc/datasheet.py` after `signoff run` of both
+configurations and `make mismatch`, and its curves by `python3
+doc/datasheet_plots.py` (tt). `make layout` draws the converter core into
 `build/layout/`.
 
 ## 4. Sign-off
@@ -666,8 +662,10 @@ figures to 0.5 uV, in a scratch copy whose sequencer was reduced to 64 cells
 and which was not kept. The new mode bench
 took 237 s of CPU at ss_cold with KLU, run beside the sign-off run. The
 model bench took 21.8 s and the new model_wake bench 348 s with Sparse 1.3,
-before the change of solver. The other figures of the table were not
-measured again.
+before the change of solver. The ramp_slow bench took 68 minutes of CPU
+(73 minutes of wall time) at tt with KLU on this revision, beside the
+datasheet's runs, so `make ramp_slow` gives it six times the tools' time-out
+of 30 minutes. The other figures of the table were not measured again.
 
 The pd bench now also runs a second transient with VDD at 0 V. On this
 revision `signoff run signoff/line_driver.toml -j 4` took 1426 s for its
