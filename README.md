@@ -551,14 +551,13 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | builds everything, runs the project's own tests, runs `signoff run` on `signoff/line_driver.toml` and `signoff/nic_core.toml`, and prints the open items |
 
 CI runs `.ci/run`, which calls `make test` and prints the run's wall time.
-On a clean clone of this revision's circuit with an empty HOME (commit
-943380d; the commits after it change only the README, `doc/` and
-`signoff/pending`'s reasons), `.ci/run` passed its 89 own tests and gave
-SIGNOFF OPEN for line_driver (66 of 70 rows; the four mode-change rows
-failed and are open; 6 of 6 planted faults caught) and SIGNOFF PASS for
-nic_core, with no make error, in 5410 s of wall time while `make mismatch`
-and the datasheet's runs shared the machine (spec part 3834 s, planted
-faults 1428 s). That is over the 30-minute bar of CI, which stands open in
+On a clean clone of this revision with an empty HOME (commit b1dba5a; the
+commit after it changes only the README and `signoff/pending`'s reasons),
+`.ci/run` passed its 89 own tests and gave SIGNOFF OPEN for line_driver (66
+of 70 rows; the four mode-change rows failed and are open; 6 of 6 planted
+faults caught) and SIGNOFF PASS for nic_core, with no make error, in 4645 s
+of wall time alone on the machine (spec part 3018 s, planted faults
+1388 s). That is over the 30-minute bar of CI, which stands open in
 `signoff/pending` (ci_time).
 `make mismatch` and `make crossings` run the benches of section 2.3, outside
 CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datasheet` writes the datasheet, `doc/datasheet.rst`, with its
