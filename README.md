@@ -564,8 +564,9 @@ CI, and `make ramp_slow` the 100 us supply ramp at tt (section 2.6). `make datas
 tables and curves, and runs the sign-off and mismatch runs again first when
 they are older than the sources. On this revision `doc/datasheet.rst` was
 written by `python3 doc/datasheet.py` after `signoff run` of both
-configurations and `make mismatch`, and its curves by `python3
-doc/datasheet_plots.py` (tt). `make layout` draws the converter core into
+configurations and `make mismatch`; its curves were written by `python3
+doc/datasheet_plots.py` (tt) on the same circuit at commit 7e506e9 and were
+not drawn again. `make layout` draws the converter core into
 `build/layout/`.
 
 ## 4. Sign-off
